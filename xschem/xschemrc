@@ -1,0 +1,3 @@
+# project start-up: the kit's settings, then our own schematics
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
