@@ -7,6 +7,7 @@ E {}
 T {disarm latches: ready after pulse seen low with arm high, taken on admission, closed once the admitted pulse is low again} 0 -620 0 0 0.25 0.25 {}
 T {arm low clears all three, so taken stays high until the reads are done} 0 -590 0 0 0.25 0.25 {}
 T {closed is set from the buffered taken, which keeps it clear of the pulse_b race} 0 -560 0 0 0.25 0.25 {}
+T {admission: enable is static while the pulse passes, so the pulse sees only the own NAND2 next to its output} 560 -60 0 0 0.25 0.25 {}
 T {loop path: two equal NAND2 stages, loop signal on the input next to the output in both} 0 220 0 0 0.25 0.25 {}
 T {NMOS 4u/0.2u stacked = the element's 2u single, PMOS 3u/0.2u as in the element} 0 250 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 100 -500 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
@@ -51,11 +52,36 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 500 -160 0 0 {name=x11 VDD=vdd VSS=vss pr
 C {lab_pin.sym} 440 -180 0 0 {name=l29 lab=closed}
 C {lab_pin.sym} 440 -140 0 0 {name=l30 lab=arm}
 C {lab_pin.sym} 560 -160 0 1 {name=l31 lab=closed_b}
-C {sg13g2_stdcells/sg13g2_nand3_1.sym} 100 -20 0 0 {name=x12 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 40 -60 0 0 {name=l32 lab=pulse}
-C {lab_pin.sym} 40 -20 0 0 {name=l33 lab=ready}
-C {lab_pin.sym} 40 20 0 0 {name=l34 lab=closed_b}
-C {lab_pin.sym} 160 -20 0 1 {name=l35 lab=admit_b}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 100 -20 0 0 {name=x12 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 40 -40 0 0 {name=l32 lab=ready}
+C {lab_pin.sym} 40 0 0 0 {name=l33 lab=closed_b}
+C {lab_pin.sym} 160 -20 0 1 {name=l34 lab=enable_b}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 -20 0 0 {name=x13 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 260 -20 0 0 {name=l35 lab=enable_b}
+C {lab_pin.sym} 340 -20 0 1 {name=l35b lab=enable}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 40 0 0 {name=M9 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 10 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} 580 40 0 0 {name=l61 lab=pulse}
+C {lab_pin.sym} 620 70 0 1 {name=l62 lab=admit_b}
+C {lab_pin.sym} 620 40 0 1 {name=l63 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 40 0 0 {name=M10 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 10 0 1 {name=l64 lab=vdd}
+C {lab_pin.sym} 720 40 0 0 {name=l65 lab=enable}
+C {lab_pin.sym} 760 70 0 1 {name=l66 lab=admit_b}
+C {lab_pin.sym} 760 40 0 1 {name=l67 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 140 0 0 {name=M11 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 110 0 1 {name=l68 lab=admit_b}
+C {lab_pin.sym} 580 140 0 0 {name=l69 lab=pulse}
+C {lab_pin.sym} 620 170 0 1 {name=l70 lab=stack_admit}
+C {lab_pin.sym} 620 140 0 1 {name=l71 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=M12 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 210 0 1 {name=l72 lab=stack_admit}
+C {lab_pin.sym} 580 240 0 0 {name=l73 lab=enable}
+C {lab_pin.sym} 620 270 0 1 {name=l74 lab=vss}
+C {lab_pin.sym} 620 240 0 1 {name=l75 lab=vss}
+C {capa.sym} 860 140 0 0 {name=C3 m=1 value=3f}
+C {lab_pin.sym} 860 110 0 0 {name=l76 lab=admit_b}
+C {lab_pin.sym} 860 170 0 0 {name=l77 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 340 0 0 {name=M1 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 310 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 80 340 0 0 {name=l37 lab=loop}
