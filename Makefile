@@ -3,12 +3,23 @@
 SHELL := /bin/bash
 PDK ?= ihp-sg13g2
 export PDK
+PYTHON ?= python3
 BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/netlist/%.spice,$(SCHEMATICS))
+CORNER ?= tt_1p20V_27C
 
-.PHONY: all netlist
-all: netlist
+.PHONY: all setup netlist convert signoff test
+all: setup netlist cosim cells
+
+include mk/logic.mk
+
+setup: $(BUILD)/setup.stamp
+
+$(BUILD)/setup.stamp: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
 
 netlist: $(NETLISTS)
 
@@ -19,3 +30,13 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $(notdir $<)
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# 2 ns, 1 ns and 0.2 ns conversions of the whole macro at one corner
+convert: all
+	signoff sim signoff/tdc.toml convert --corner $(CORNER)
+
+signoff: all
+	signoff run signoff/tdc.toml
+
+test: all rtl-test
+	$(PYTHON) -m unittest discover -s tests -t . -v

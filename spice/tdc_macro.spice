@@ -2,9 +2,15 @@
 .subckt tdc_macro VDD VSS pulse iref trim4 trim3 trim2 trim1 trim0 pd arm run lap busy taken vdd_sw
 xheader pd iref vbias VDD vdd_sw vdd_bias VSS tdc_header
 xdac iref trim4 trim3 trim2 trim1 trim0 vbias vdd_bias VSS tdc_bias_dac
-xring pulse arm run vbias loop taken vdd_sw VSS tdc_ring
+xring pulse arm run vbias loop taken vdd_sw_ring VSS tdc_ring
+xdetect loop_tap lap busy vdd_sw VSS tdc_lap_detect
 
-* vbias runs the length of the ring
-cvbias_wire vbias VSS 20f
-xdetect loop lap busy vdd_sw VSS tdc_lap_detect
+* Wire load estimates
+* vbias runs the length of the ring array, about 250 um of Metal2
+cvbias_wire vbias VSS 25f
+* loop tap from the end of the ring to the detector, about 40 um
+rloop_wire loop loop_tap 4
+cloop_wire loop_tap VSS 4f
+* vdd_sw strap from the header to the ring, 0.5 ohm of Metal3
+rvdd_sw_wire vdd_sw vdd_sw_ring 0.5
 .ends tdc_macro

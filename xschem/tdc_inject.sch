@@ -59,22 +59,22 @@ C {lab_pin.sym} 160 -20 0 1 {name=l34 lab=enable_b}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 -20 0 0 {name=x13 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 260 -20 0 0 {name=l35 lab=enable_b}
 C {lab_pin.sym} 340 -20 0 1 {name=l35b lab=enable}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 40 0 0 {name=M9 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 600 40 0 0 {name=M9 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 620 10 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} 580 40 0 0 {name=l61 lab=pulse}
 C {lab_pin.sym} 620 70 0 1 {name=l62 lab=admit_b}
 C {lab_pin.sym} 620 40 0 1 {name=l63 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 40 0 0 {name=M10 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 740 40 0 0 {name=M10 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 760 10 0 1 {name=l64 lab=vdd}
 C {lab_pin.sym} 720 40 0 0 {name=l65 lab=enable}
 C {lab_pin.sym} 760 70 0 1 {name=l66 lab=admit_b}
 C {lab_pin.sym} 760 40 0 1 {name=l67 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 140 0 0 {name=M11 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 600 140 0 0 {name=M11 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 620 110 0 1 {name=l68 lab=admit_b}
 C {lab_pin.sym} 580 140 0 0 {name=l69 lab=pulse}
 C {lab_pin.sym} 620 170 0 1 {name=l70 lab=stack_admit}
 C {lab_pin.sym} 620 140 0 1 {name=l71 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=M12 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 600 240 0 0 {name=M12 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 620 210 0 1 {name=l72 lab=stack_admit}
 C {lab_pin.sym} 580 240 0 0 {name=l73 lab=enable}
 C {lab_pin.sym} 620 270 0 1 {name=l74 lab=vss}
@@ -82,42 +82,42 @@ C {lab_pin.sym} 620 240 0 1 {name=l75 lab=vss}
 C {capa.sym} 860 140 0 0 {name=C3 m=1 value=3f}
 C {lab_pin.sym} 860 110 0 0 {name=l76 lab=admit_b}
 C {lab_pin.sym} 860 170 0 0 {name=l77 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 340 0 0 {name=M1 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 100 340 0 0 {name=M1 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 120 310 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 80 340 0 0 {name=l37 lab=loop}
 C {lab_pin.sym} 120 370 0 1 {name=l38 lab=loop_b}
 C {lab_pin.sym} 120 340 0 1 {name=l39 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 340 0 0 {name=M2 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 240 340 0 0 {name=M2 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 260 310 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 220 340 0 0 {name=l41 lab=run}
 C {lab_pin.sym} 260 370 0 1 {name=l42 lab=loop_b}
 C {lab_pin.sym} 260 340 0 1 {name=l43 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 440 0 0 {name=M3 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 100 440 0 0 {name=M3 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 120 410 0 1 {name=l44 lab=loop_b}
 C {lab_pin.sym} 80 440 0 0 {name=l45 lab=loop}
 C {lab_pin.sym} 120 470 0 1 {name=l46 lab=stack_loop}
 C {lab_pin.sym} 120 440 0 1 {name=l47 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 540 0 0 {name=M4 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 100 540 0 0 {name=M4 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 120 510 0 1 {name=l48 lab=stack_loop}
 C {lab_pin.sym} 80 540 0 0 {name=l49 lab=run}
 C {lab_pin.sym} 120 570 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 120 540 0 1 {name=l51 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 340 0 0 {name=M5 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 500 340 0 0 {name=M5 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 520 310 0 1 {name=l52 lab=vdd}
 C {lab_pin.sym} 480 340 0 0 {name=l53 lab=loop_b}
 C {lab_pin.sym} 520 370 0 1 {name=l54 lab=out}
 C {lab_pin.sym} 520 340 0 1 {name=l55 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 340 0 0 {name=M6 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 640 340 0 0 {name=M6 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 660 310 0 1 {name=l56 lab=vdd}
 C {lab_pin.sym} 620 340 0 0 {name=l57 lab=admit_b}
 C {lab_pin.sym} 660 370 0 1 {name=l58 lab=out}
 C {lab_pin.sym} 660 340 0 1 {name=l59 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 440 0 0 {name=M7 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 500 440 0 0 {name=M7 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 520 410 0 1 {name=l60 lab=out}
 C {lab_pin.sym} 480 440 0 0 {name=l61 lab=loop_b}
 C {lab_pin.sym} 520 470 0 1 {name=l62 lab=stack_out}
 C {lab_pin.sym} 520 440 0 1 {name=l63 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 540 0 0 {name=M8 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 500 540 0 0 {name=M8 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 520 510 0 1 {name=l64 lab=stack_out}
 C {lab_pin.sym} 480 540 0 0 {name=l65 lab=admit_b}
 C {lab_pin.sym} 520 570 0 1 {name=l66 lab=vss}

@@ -1,0 +1,312 @@
+#!/usr/bin/env python3
+"""Convert bench: trim on short runs, then whole-macro conversions of 2, 1 and 0.2 ns pulses at one corner."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import tdc_measure as measure  # noqa: E402
+
+# The source starts a pulse no sooner than 20 ns after arm has risen (at 3 ns).
+PULSE_NS = 23.5
+WIDTHS_NS = {"2ns": 2.0, "1ns": 1.0, "0p2ns": 0.2}
+
+# The counter's dac_bridge drives its outputs to 1.2 V whatever the supply.
+COUNTER_HIGH = 1.2
+
+# Pins of tdc_macro in order. A pin is wired to the bench node of its own name.
+MACRO_PORTS = "VDD VSS pulse iref trim4 trim3 trim2 trim1 trim0 pd arm run lap busy taken vdd_sw".split()
+
+# Static inputs at every conversion; those that the macro lacks are left out
+DITHER_LEVEL = 4
+
+
+def static_inputs(code):
+    levels = {"pd": 0}
+    levels |= {f"trim{bit}": (code >> bit) & 1 for bit in range(5)}
+    levels |= {f"dth{bit}": (DITHER_LEVEL >> bit) & 1 for bit in range(4)}
+    return {name: level for name, level in levels.items() if name in MACRO_PORTS}
+
+
+
+@dataclass
+class Setup:
+    folder: Path
+    header: Path
+    netlist: Path
+    vdd: float
+    jobs: int
+    step_ps: float = 10.0
+
+    @property
+    def half(self):
+        return self.vdd / 2
+
+
+@dataclass
+class Run:
+    label: str
+    code: int
+    width_ns: float
+    short: bool
+    stop_ns: float
+    busy_after_ns: float = 0.0
+    cpu_s: float = math.nan
+    folder: Path = None
+
+
+# Deck
+
+def logic_source(name, node, edges, vdd, resistance="1k"):
+    """A logic level through a resistor, from (time in ns, level) pairs with 50 ps edges."""
+    if len(edges) == 1:
+        return [f"v{name} {node}_source 0 {vdd * edges[0][1]:g}", f"r{name} {node}_source {node} {resistance}"]
+    points = [f"0 {vdd * edges[0][1]:g}"]
+    for time, level in edges[1:]:
+        points.append(f"{time:g}n {vdd * (1 - level):g} {time + 0.05:g}n {vdd * level:g}")
+    return [f"v{name} {node}_source 0 pwl({' '.join(points)})", f"r{name} {node}_source {node} {resistance}"]
+
+
+def stimulus(setup, run):
+    vdd = setup.vdd
+    lines = ["* supply", f"vsupply VDD 0 {vdd:g}", "", "* inputs"]
+    lines += logic_source("run", "run", [(0, 0), (1, 1)], vdd)
+
+    # d_cosim passes no edge at time zero, so the clear is a pulse after the start.
+    lines += logic_source("clear", "clear_n", [(0, 1), (1.5, 0), (2.5, 1)], vdd)
+    lines += logic_source("arm", "arm", [(0, 0), (3, 1)], vdd)
+    lines += logic_source("pulse", "pulse", [(0, 0), (PULSE_NS, 1), (PULSE_NS + run.width_ns, 0)], vdd, "50")
+    for name, level in static_inputs(run.code).items():
+        lines += logic_source(name, name, [(0, level)], vdd)
+    lines += ["", "* reference: 10 uA sink with its 1 Mohm and 5 pF", "iiref iref 0 10u", "rref iref 0 1meg", "cref iref 0 5p"]
+    return lines
+
+
+def device(setup, run):
+    nodes = {"VSS": "0"}
+    return ["", "* macro", f"xdut {' '.join(nodes.get(port, port) for port in MACRO_PORTS)} tdc_macro"]
+
+
+def probes(setup):
+    """Saved vectors by role."""
+    saved = {"lap": "v(lap)", "busy": "v(busy)", "taken": "v(taken)"}
+    return saved | {"loop": "v(xdut.loop)", "vbias": "v(xdut.vbias)", "vdd_sw": "v(vdd_sw)"}
+
+
+def control(setup, run):
+    bits = [f"v(q{bit})" for bit in range(7, -1, -1)]
+    saved = list(probes(setup).values())
+    if run.short:
+        # Stop when the counter reaches 6, after the last fit lap has gone past.
+        stop = f"stop when v(q2) > {COUNTER_HIGH / 2:g} when v(q1) > {COUNTER_HIGH / 2:g}"
+    else:
+        # Busy is low until the first lap comes back, so only a fall after that ends the run.
+        stop = f"stop when time > {run.busy_after_ns:.4g}n when v(busy) < {setup.half:g}"
+    return ["", ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved + bits)}", stop,
+            f"tran {setup.step_ps:g}p {run.stop_ns:.4g}n 0 {setup.step_ps:g}p", "let last = length(time) - 1",
+            f"print {' '.join(f'{name}[last]' for name in bits + [probes(setup)['busy']])} > end.txt",
+            f"wrdata waves.txt {' '.join(saved)}", ".endc"]
+
+
+def counter_model(setup):
+    """The d_cosim counter with $ROOT written out, because ngspice does not expand it."""
+    text = (ROOT / "spice/lap_counter_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+    path = setup.folder / "lap_counter_cosim.spice"
+    path.write_text(text)
+    return path
+
+
+def write_deck(setup, run):
+    run.folder = setup.folder / run.label
+    run.folder.mkdir(parents=True, exist_ok=True)
+    levels = ["spice/tdc_ring.spice", "spice/tdc_macro.spice"]
+    # KLU halves the run time of the ring; the noise decks keep the default solver.
+    lines = [f"convert {run.label}, code {run.code}, {run.width_ns:g} ns pulse", f".include {setup.header}", ".option klu",
+             f".include {setup.netlist}", *(f".include {ROOT / level}" for level in levels),
+             f".include {setup.folder / 'lap_counter_cosim.spice'}", ""]
+    lines += stimulus(setup, run) + device(setup, run)
+    lines += ["", "* counter", "xcounter lap clear_n q0 q1 q2 q3 q4 q5 q6 q7 vdd_sw 0 lap_counter_cosim"]
+    lines += control(setup, run) + [".end"]
+    (run.folder / "deck.sp").write_text("\n".join(lines) + "\n")
+
+
+# Runs
+
+ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such command|"
+                   r"unable to open|cannot open|transient op failed|source stepping failed")
+
+
+def simulate(setup, runs):
+    """Run decks with at most setup.jobs ngspice processes at once, each on one thread. Records CPU seconds."""
+    pending, active = list(runs), {}
+    for run in runs:
+        write_deck(setup, run)
+    try:
+        while pending or active:
+            while pending and len(active) < setup.jobs:
+                run = pending.pop(0)
+                with open(run.folder / "ngspice.log", "w") as log:
+                    process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run.folder, stdout=log,
+                                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                active[process.pid] = (process, run)
+            pid, status, usage = os.wait4(-1, 0)
+            if pid not in active:
+                continue
+            process, run = active.pop(pid)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            run.cpu_s = usage.ru_utime + usage.ru_stime
+            check_log(run, process.returncode)
+    finally:
+        for process, _ in active.values():
+            process.kill()
+            process.wait()
+
+
+def check_log(run, code):
+    text = (run.folder / "ngspice.log").read_text(errors="replace")
+    found = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    if code != 0 or found:
+        raise measure.MeasureError(f"ngspice failed in {run.folder} (exit {code}): {found[:3]}")
+    # ngspice reports a stop on a condition in a deck with XSPICE devices as too many iterations.
+    unexplained = re.search(r"(?m)^(?!.*condition met).*\n.*Too many iterations without convergence", text)
+    if unexplained:
+        raise measure.MeasureError(f"{run.folder}: no convergence: {unexplained[0].strip()}")
+    if "Initial Transient Solution" not in text:
+        raise measure.MeasureError(f"{run.folder}: no operating point before the transient")
+
+
+@dataclass
+class Result:
+    count: int
+    leading: object
+    widths: object
+    waves: dict
+    laps_seen: int
+
+
+def result(setup, run):
+    names = probes(setup)
+    raw = measure.read_wrdata(run.folder / "waves.txt", list(names.values()))
+    waves = {role: raw[name] for role, name in names.items()} | {"time": raw["time"]}
+    start = (PULSE_NS - 1) * 1e-9
+    settled = {role: waves[role][0] for role in ("loop", "lap", "busy", "taken")}
+    if any(level > 0.1 * setup.vdd for level in settled.values()):
+        raise measure.MeasureError(f"{run.folder}: the operating point is not idle: {settled}")
+    if waves["taken"][-1] < setup.half:
+        raise measure.MeasureError(f"{run.folder}: the pulse was not admitted")
+    laps_seen = measure.edge_count(waves["time"], waves["lap"], setup.half, after=start)
+    if run.short or laps_seen:
+        leading, widths = measure.lap_widths(waves["time"], waves["loop"], setup.half, after=start)
+    else:
+        leading, widths = np.array([]), np.array([])
+    if run.short:
+        return Result(None, leading, widths, waves, laps_seen)
+
+    # The counter has settled long before busy falls.
+    if laps_seen:
+        measure.idle_time(waves["time"], waves["busy"], setup.half, after=start)
+    elif waves["busy"][-1] > setup.half:
+        raise measure.MeasureError(f"{run.folder}: busy high at the end with no lap seen")
+    end = measure.read_print(run.folder / "end.txt")
+    names = [f"v(q{bit})[last]" for bit in range(7, -1, -1)]
+    if not set(names) <= set(end):
+        raise measure.MeasureError(f"{run.folder}: end.txt lacks some of {names}")
+    count = measure.count_from_bits([end[name] for name in names], COUNTER_HIGH)
+    return Result(count, leading, widths, waves, laps_seen)
+
+
+# Bench
+
+def short_runs(setup, code):
+    runs = [Run(f"code{code:02d}_{name}", code, WIDTHS_NS[name], short=True, stop_ns=PULSE_NS + 60) for name in ("2ns", "1ns")]
+    simulate(setup, runs)
+    return runs
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
+    parser.add_argument("--step-ps", type=float, default=10.0, help="maximum transient step of every run")
+    options = parser.parse_args()
+    environment = os.environ
+    setup = Setup(Path(environment["SIGNOFF_DIR"]) / "convert", Path(environment["SIGNOFF_HEADER"]),
+                  Path(environment["SIGNOFF_NETLIST"]), float(environment["SIGNOFF_VDD"]), options.jobs,
+                  options.step_ps)
+    setup.folder.mkdir(parents=True, exist_ok=True)
+    counter_model(setup)
+
+    # Trim search on short runs
+    fits, cpu_trim = {}, 0.0
+
+    def alpha_ps(code):
+        nonlocal cpu_trim
+        runs = short_runs(setup, code)
+        cpu_trim += sum(run.cpu_s for run in runs)
+        measured = {run.width_ns * 1e-9: result(setup, run) for run in runs}
+        alpha, entry = measure.shrink_fit({width: found.widths for width, found in measured.items()})
+        fits[code] = (alpha, entry, measure.loop_delay(measured[2e-9].leading))
+        print(f"code {code}: alpha {alpha * 1e12:.3f} ps, entry {entry * 1e12:.1f} ps, "
+              f"{sum(run.cpu_s for run in runs):.0f} CPU s", file=sys.stderr, flush=True)
+        return alpha * 1e12
+
+    code, _ = measure.search_code(alpha_ps)
+    alpha, entry, delay = fits[code]
+
+    # Whole-macro conversions; the 0.2 ns one also gives T_off
+    runs = {name: Run(f"macro_{name}", code, width, short=False, busy_after_ns=PULSE_NS + 1.5 * delay * 1e9,
+                      stop_ns=PULSE_NS + (math.ceil(1.25 * width * 1e-9 / alpha) + 10) * delay * 1e9 + 200)
+            for name, width in WIDTHS_NS.items()}
+    simulate(setup, [runs["2ns"], runs["0p2ns"], runs["1ns"]])
+    found = {name: result(setup, run) for name, run in runs.items()}
+    for name, each in found.items():
+        if each.count != each.laps_seen:
+            print(f"note: {name} counter read {each.count}, the lap output pulsed {each.laps_seen} times", file=sys.stderr)
+
+    t_off = measure.offset(alpha, 0.2e-9, found["0p2ns"].count)
+    model = {name: measure.predicted_count(width * 1e-9, t_off, alpha) for name, width in WIDTHS_NS.items()}
+    counts = {name: each.count for name, each in found.items()}
+
+    widest = found["2ns"]
+    time = widest.waves["time"]
+    idle = measure.idle_time(time, widest.waves["busy"], setup.half, after=(PULSE_NS - 1) * 1e-9)
+    if len(widest.leading) < 5:
+        raise measure.MeasureError("the 2 ns conversion gave fewer than five laps")
+    vdd_sw = measure.window(time, widest.waves["vdd_sw"], widest.leading[2], idle)
+    vbias = measure.window(time, widest.waves["vbias"], PULSE_NS * 1e-9, idle)
+
+    figures = {
+        "code": code,
+        "n_2ns": counts["2ns"], "n_1ns": counts["1ns"], "n_0p2ns": counts["0p2ns"],
+        "lsb_ps": measure.lsb_ps(counts["2ns"], counts["1ns"]),
+        "line_error_counts": measure.line_error(counts["2ns"], counts["1ns"], counts["0p2ns"]),
+        "model_n_2ns": model["2ns"], "model_n_1ns": model["1ns"], "model_n_0p2ns": model["0p2ns"],
+        "model_error_pct": abs(model["2ns"] - counts["2ns"]) / counts["2ns"] * 100,
+        "t_off_ps": t_off * 1e12, "alpha_ps": alpha * 1e12,
+        "loop_delay_ns": measure.loop_delay(widest.leading) * 1e9,
+        "min_vdd_sw": float(vdd_sw.min()),
+        "vbias_excursion_uv": float(vbias.max() - vbias.min()) * 1e6,
+        "cpu_s_2ns": runs["2ns"].cpu_s, "cpu_s_1ns": runs["1ns"].cpu_s, "cpu_s_0p2ns": runs["0p2ns"].cpu_s,
+        "cpu_s_trim": cpu_trim,
+    }
+    print(f"trim search: codes {sorted(fits)}; entry offset {entry * 1e12:.1f} ps")
+    reason = measure.rejection(model["2ns"], alpha * 1e12, counts["0p2ns"])
+    print(f"trim not accepted: {reason}" if reason else "trim accepted")
+    print("\n".join(measure.figure_lines(figures)))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"convert failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,155 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, and each
+case below was worked through by hand at its worst corner. The table keeps the failing
+case, how serious it was, what the design does about it, and the run that shows it.
+Where that run belongs to a block or bench that is not built yet, the last column says
+so, and the item is on the pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R1
+     - Minimum-size element devices with the kit's mismatch give 7 to 11 ps a lap of
+       spread in alpha against about 20 ps nominal, and a trim of x3 around 20 ps covers
+       only 1.9 sigma.
+     - serious
+     - Edge devices at L 0.22 um as two separately drawn fingers, a built-in stretch
+       so that the trim works on a large starved part, and a trim reach set from corners
+       plus 4 sigma (see R18).
+     - ``make sigma`` (16 ring samples at tt). The 300-sample element target and the
+       spread bench are not built yet.
+   * - R2
+     - A header small enough to leak 12 nA drops the supply of the ring by 60 to 95 mV,
+       so block runs and the macro disagree and "vdd_sw within 1%" never holds.
+     - serious
+     - One long-channel switch sized on a droop deck and a leakage deck (R21); the model's
+       short runs include the header; ready is judged on vdd_sw settling to its own level.
+     - header_droop at ss_1p08V_70C, header_leak at ff_1p32V_70C, convert's min_vdd_sw.
+       The wake and sleep rows are not built yet.
+   * - R3
+     - With the reference sink still drawing in power-down, the iref pin falls below VSS
+       and a junction carries about 10 uA.
+     - serious
+     - The reference is off while pd is high, and the header clamps the iref pin to VSS.
+     - header_leak prints the iref pin voltage. The sleep bench with each pin's current
+       is not built yet.
+   * - R4
+     - Without a pulse both reads give 0 and no error, which moves a corrected 2 ns result
+       by 6.7 LSB.
+     - serious
+     - taken and busy outputs, time-outs, run dropped after each conversion, repeats,
+       a range check on SN minus SN'.
+     - The taken output exists in the injection gate. The sequencer and its bench are
+       not built yet.
+   * - R5
+     - An over-range pulse at ff_1p32V_0C leaves too short a gap, the ring locks high and
+       2.5 ns reads as 0.12 ns.
+     - minor
+     - busy stays high on a stuck-high loop node; the sequencer saturates with err.
+     - The ring_hold case with a 2.6 ns pulse and the sequencer are not built yet.
+   * - R6
+     - A weak-inversion vbias and 0.08 ps edges put the random error over 0.5 LSB.
+     - serious
+     - vbias in strong inversion (0.67 to 0.88 V at tt) with d(ln alpha)/d(vbias) of
+       about 13 /V; the budget is restated at ss in R19.
+     - The dalpha deck and the model are not built yet.
+   * - R7
+     - The energy plan left out the cost of jitter and of bias over the conversion window.
+     - serious
+     - Loop delay at most 6 ns at ss, bias at most 20 uA, energy counted to the end of
+       the conversion slot.
+     - convert prints loop_delay_ns. The energy bench is not built yet.
+   * - R8
+     - The benches as planned take 415 to 515 CPU minutes.
+     - serious
+     - Whole-macro runs start from a settled operating point and stop at ring idle, the
+       three conversions run in parallel, KLU and a 10 ps step in the ring decks.
+     - CI prints its wall and CPU time; convert prints each run's CPU seconds.
+   * - R9
+     - A model built from element runs cannot meet 3% against the extracted ring.
+     - serious
+     - alpha and T_off come from short runs of the same ring netlist as the macro, at the
+       same step and tolerances.
+     - convert's model_error_pct (schematic). The extracted ring is not drawn yet.
+   * - R10
+     - Aiming at N = 100 ignores T_off and can leave alpha under 17 ps.
+     - serious
+     - The trim aims at alpha = 21.5 ps and accepts a code only with predicted N in
+       83 to 97 and alpha in 17.6 to 24.2 ps.
+     - convert prints code, alpha_ps, t_off_ps and the predicted counts. The model test
+       with T_off = 150 ps belongs to the model, not built yet.
+   * - R11
+     - Noise-free references quantize the same way every time, so averaging removes
+       nothing (-1.64 LSB at 0.2 ns in the worked case).
+     - minor
+     - The model draws noise for every conversion, and the dither (R17) steps the phase.
+     - The model is not built yet.
+   * - R12
+     - vbias settling has no margin against 1 us.
+     - minor
+     - Filter time constant at most 95 ns at wcs, 0.8 us for vbias.
+     - dac_wake at ss_1p08V_0C (settles in 0.67 us at code 15). The wake row is not built
+       yet.
+   * - R13
+     - arm rising in the middle of a pulse admits its remainder as a valid conversion.
+     - serious
+     - The injection gate opens only after pulse was seen low with arm high.
+     - The admission deck is not built yet.
+   * - R14
+     - arm and taken had no agreed reset.
+     - serious
+     - arm is a level held until the reads are done, and arm low clears taken.
+     - The admission deck and the sequencer's bench are not built yet.
+   * - R15
+     - Ring droop on the DAC's supply moves vbias during a conversion.
+     - serious
+     - The DAC runs from its own header branch vdd_bias.
+     - convert prints vbias_excursion_uv and the predicted counts beside the
+       transistors'.
+   * - R16
+     - A repeated conversion puts the pulse source out of step.
+     - serious
+     - req and sel for every conversion, repeats included.
+     - The sequencer's bench is not built yet.
+   * - R17
+     - Each corner tests one quantization phase, and there was no hardware for a dither.
+     - serious
+     - dth[3:0] on the injection gate, references at levels 0 to 7 and 1 to 8, Tin at 4.
+     - The dither and its deck are not built yet.
+   * - R18
+     - sigma of alpha at 3 ps costs about three times the energy limit.
+     - serious
+     - sigma of alpha of about 6 ps a lap with a built-in stretch near -20 ps so that the
+       trim works on a starved part of 20 to 70 ps.
+     - ``make sigma`` at tt. The spread bench is not built yet.
+   * - R19
+     - The jitter budget was priced at tt but binds at ss.
+     - serious
+     - Trim at alpha = 21.5 ps so that N stays at or below about 100.
+     - The model's random error is not built yet.
+   * - R20
+     - A late pulse is still owed after the repeat and lands in the Tin slot.
+     - serious
+     - The source serves a request within 1 us or drops it, arm stays low 1.5 us after a
+       missing pulse, and each reference count is checked against its window.
+     - The sequencer's bench is not built yet.
+   * - R21
+     - The header was sized for less than half the ring's current.
+     - serious
+     - One lv PMOS of 76 um by 0.4 um: about 110 ohm at ss_1p08V_70C, 5.6% droop with
+       0.55 mA, 12.6 nA of leakage at ff_1p32V_70C.
+     - header_droop and header_leak; convert's min_vdd_sw.
+   * - R22
+     - A dither step that follows only the starved part of alpha falls to alpha/19 on a
+       +4 sigma chip.
+     - moderate
+     - The step is a plain gate delay of about alpha/7 at tt.
+     - The dither deck is not built yet.

@@ -1,0 +1,64 @@
+Design failures
+===============
+
+Each entry gives what failed, why, and what was changed. Figures are from schematic
+runs of the named bench.
+
+Shrink element spread sat in the bias-independent part
+------------------------------------------------------
+
+The first element starved the pull-down of both inverters and took the shrink from a
+0.3 um difference in the widths of the two starving devices (6.0 and 6.3 um, inverters
+at 2/3 um by 0.2 um). Sixteen mismatch samples of that ring at tt_1p20V_27C with vbias
+at 0.8 V gave alpha from 12.9 to 33.8 ps a lap (sigma 6.6 ps), and at 0.7 and 0.95 V
+each sample moved by nearly the same amount, so the spread was an offset that the bias
+does not scale. At 0.95 V one sample was down to 4.4 ps. The shrink was the small
+difference of two large starved delays, and the 2 nm length mismatch of 0.2 um devices
+alone is 1%.
+
+The element now has two identical inverters with a series tail device each. Only the
+first tail sits on vbias, and the second one's gate is tied to vdd, so N and P strength
+cancel between the leading and the trailing edge at every corner. The second tail is
+narrower (22 um against 40 um), which gives the built-in stretch of about -23 ps a lap
+at tt with vbias at vdd, and the starved part the trim works on is 20 to 70 ps. The edge
+devices are two fingers each, drawn as separate instances, at L 0.22 um.
+
+Sixteen samples of the new ring at tt (vbias 0.79 V, laps 3 to 7) gave a sigma of alpha
+of 7.8 ps, and 32 more seeds of a single pass gave 5.8 ps. Runs with mismatch on one
+device class at a time put 5.1 ps on the NMOS, 4.3 ps on the PMOS, 0.4 ps on the tails
+and 1.5 ps on the injection gate. The spread is still above the 4.4 ps at tt that the
+plan budgets, because larger edge devices would cost energy that the 400 pJ limit does
+not leave, so the trim reach is sized for it instead.
+
+A chain of elements measures less spread than the ring
+------------------------------------------------------
+
+An open chain of 32 elements driven by two inverters gave sigma of alpha of 3.0 to
+5.3 ps on the same element, against 5.8 to 7.8 ps in the ring. The chain's per-element
+statistics match the ring's (2.7 and 2.9 ps for eight mismatched elements in each), but
+its ends are not loaded as in the ring and its widths are read at two different nodes.
+Spread and alpha are therefore taken from the ring itself, lap to lap at one node.
+
+Lap detector resistors floated
+------------------------------
+
+The lap detector's two rppd resistors had their body terminal on sub!, which is an
+ordinary node inside a subcircuit. The operating point of any run with the detector
+failed with NaN on every node. Both bodies are now tied to vss.
+
+Loop delay over its bound at ss with the header
+-----------------------------------------------
+
+At L 0.23 um the loop delay was 4.1 ns at tt and 5.9 ns at ss_1p08V_70C once the
+header's droop was included (3.4% with the ring alone, 5.6% at the 0.55 mA design load).
+The edge devices were shortened to 0.22 um: the loop is now 5.71 ns at ss_1p08V_70C and
+2.86 ns at ff_1p32V_0C in the macro.
+
+Whole-macro runs over their CPU budget
+--------------------------------------
+
+With the 5 ps step and the default sparse solver the macro took 2.1 CPU s for each ns
+of ring activity at ff_1p32V_0C, which puts a 2 ns conversion at ss near 1,100 CPU s.
+KLU and a 10 ps step bring it to 0.9 CPU s a ns. Against the 5 ps step, alpha moved by
+0.1 ps at ss_1p08V_70C and 0.1 ps (0.3%) at ff_1p32V_0C. The noise decks keep the
+default solver, because KLU breaks .noise.

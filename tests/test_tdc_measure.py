@@ -1,0 +1,252 @@
+"""Unit tests of tools/tdc_measure.py on synthetic waveforms."""
+
+import math
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import tdc_measure as measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+PS, NS = 1e-12, 1e-9
+
+
+def ring_waveform(width, alpha, delay, laps, edge=20 * PS, start=5 * NS, step=1 * PS):
+    """Trapezoid pulses at the loop node: lap k (from 1) rises at start + k*delay with width - k*alpha at mid-swing."""
+    time = np.arange(0, start + (laps + 1) * delay, step)
+    value = np.zeros_like(time)
+    for lap in range(1, laps + 1):
+        rise = start + lap * delay
+        fall = rise + width - lap * alpha
+        up = np.clip((time - rise) / edge + 0.5, 0, 1)
+        down = np.clip((time - fall) / edge + 0.5, 0, 1)
+        value += 1.2 * (up - down)
+    return time, value
+
+
+class Files(unittest.TestCase):
+    def test_reads_columns(self):
+        waves = measure.read_wrdata(CASES / "waves_short.txt", ["v(loop)", "v(busy)"])
+        self.assertEqual(len(waves["time"]), 6)
+        self.assertAlmostEqual(waves["v(loop)"][2], 1.2)
+        self.assertAlmostEqual(waves["v(busy)"][4], 1.2)
+
+    def test_missing_file(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_wrdata(CASES / "absent.txt", ["v(loop)"])
+
+    def test_missing_column(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_wrdata(CASES / "waves_short.txt", ["v(lap)"])
+
+    def test_nan(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_wrdata(CASES / "waves_nan.txt", ["v(loop)"])
+
+    def test_cut_row(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_wrdata(CASES / "waves_cut.txt", ["v(loop)"])
+
+    def test_print_values(self):
+        end = measure.read_print(CASES / "end_counter.txt")
+        levels = [end[f"v(q{bit})[last]"] for bit in range(7, -1, -1)]
+        self.assertEqual(measure.count_from_bits(levels, 1.2), 90)
+
+    def test_garbled_print(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_print(CASES / "end_garbled.txt")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_print(CASES / "absent.txt")
+
+
+class Edges(unittest.TestCase):
+    def test_ramp_crossings(self):
+        time = np.array([0.0, 1.0, 2.0, 3.0])
+        value = np.array([0.0, 1.0, 1.0, 0.0])
+        np.testing.assert_allclose(measure.crossings(time, value, 0.25, True), [0.25])
+        np.testing.assert_allclose(measure.crossings(time, value, 0.25, False), [2.75])
+
+    def test_nan_raises(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.crossings([0.0, 1.0, 2.0], [0.0, math.nan, 1.0], 0.5, True)
+
+    def test_lap_widths(self):
+        time, loop = ring_waveform(2 * NS, 21.5 * PS, 3.8 * NS, 6)
+        leading, widths = measure.lap_widths(time, loop, 0.6)
+        np.testing.assert_allclose(leading, 5 * NS + 3.8 * NS * np.arange(1, 7), atol=0.01 * PS)
+        np.testing.assert_allclose(widths, 2 * NS - 21.5 * PS * np.arange(1, 7), atol=0.01 * PS)
+        self.assertAlmostEqual(measure.loop_delay(leading) / NS, 3.8, places=6)
+
+    def test_pulse_cut_at_end(self):
+        time, loop = ring_waveform(2 * NS, 21.5 * PS, 3.8 * NS, 3)
+        keep = time < 5 * NS + 3 * 3.8 * NS + 1 * NS
+        leading, widths = measure.lap_widths(time[keep], loop[keep], 0.6)
+        self.assertEqual(len(widths), 2)
+
+    def test_no_pulse(self):
+        time = np.linspace(0, 10 * NS, 100)
+        with self.assertRaises(measure.MeasureError):
+            measure.lap_widths(time, np.zeros_like(time), 0.6)
+
+    def test_too_few_laps_for_delay(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.loop_delay(np.array([1.0, 2.0, 3.0, 4.0]))
+
+    def test_edge_count(self):
+        time, loop = ring_waveform(1 * NS, 21.5 * PS, 3.8 * NS, 4)
+        self.assertEqual(measure.edge_count(time, loop, 0.6), 4)
+        self.assertEqual(measure.edge_count(time, loop, 0.6, after=5 * NS + 2.5 * 3.8 * NS), 2)
+
+    def test_idle_time(self):
+        time = np.linspace(0, 100 * NS, 1001)
+        busy = np.where((time > 10 * NS) & (time < 50 * NS), 1.2, 0.0)
+        self.assertAlmostEqual(measure.idle_time(time, busy, 0.6, after=5 * NS) / NS, 50, delta=0.1)
+
+    def test_busy_never_falls(self):
+        time = np.linspace(0, 100 * NS, 1001)
+        with self.assertRaises(measure.MeasureError):
+            measure.idle_time(time, np.where(time > 10 * NS, 1.2, 0.0), 0.6, after=5 * NS)
+
+    def test_busy_never_rises(self):
+        time = np.linspace(0, 100 * NS, 1001)
+        with self.assertRaises(measure.MeasureError):
+            measure.idle_time(time, np.zeros_like(time), 0.6, after=5 * NS)
+
+    def test_empty_window(self):
+        time = np.linspace(0, 1, 11)
+        with self.assertRaises(measure.MeasureError):
+            measure.window(time, time, 2.0, 3.0)
+
+
+class Counter(unittest.TestCase):
+    def test_bit_order(self):
+        self.assertEqual(measure.count_from_bits([0, 0, 0, 0, 0, 1.2, 0, 1.2], 1.2), 5)
+        self.assertEqual(measure.count_from_bits([1.2, 0, 1.2, 0, 0, 0, 0, 0], 1.2), 160)
+
+    def test_undefined_level(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.count_from_bits([0, 0, 0, 0, 0, 1.2, 0.6, 1.2], 1.2)
+
+    def test_nan_or_short(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.count_from_bits([0, 0, 0, 0, 0, 1.2, math.nan, 1.2], 1.2)
+        with self.assertRaises(measure.MeasureError):
+            measure.count_from_bits([0, 1.2, 1.2], 1.2)
+
+
+class Model(unittest.TestCase):
+    def laps(self, width, alpha, entry):
+        return width - entry - alpha * np.arange(1, 7)
+
+    def test_fit(self):
+        runs = {2 * NS: self.laps(2 * NS, 21.5 * PS, 30 * PS), 1 * NS: self.laps(1 * NS, 21.5 * PS, 30 * PS)}
+        alpha, entry = measure.shrink_fit(runs)
+        self.assertAlmostEqual(alpha / PS, 21.5, places=6)
+        self.assertAlmostEqual(entry / PS, 30, places=6)
+
+    def test_fit_averages_widths(self):
+        runs = {2 * NS: self.laps(2 * NS, 20 * PS, 0), 1 * NS: self.laps(1 * NS, 23 * PS, 0)}
+        self.assertAlmostEqual(measure.shrink_fit(runs)[0] / PS, 21.5, places=6)
+
+    def test_fit_uses_laps_3_to_5(self):
+        widths = self.laps(2 * NS, 21.5 * PS, 0)
+        widths[0] += 100 * PS
+        widths[5] -= 100 * PS
+        self.assertAlmostEqual(measure.lap_slope(widths)[0] / PS, 21.5, places=6)
+
+    def test_growing_pulse(self):
+        runs = {2 * NS: self.laps(2 * NS, -5 * PS, 0), 1 * NS: self.laps(1 * NS, -5 * PS, 0)}
+        with self.assertRaises(measure.MeasureError):
+            measure.shrink_fit(runs)
+
+    def test_too_few_laps(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.shrink_fit({2 * NS: np.array([1.9e-9, 1.88e-9]), 1 * NS: np.array([0.9e-9, 0.88e-9])})
+
+    def test_offset_and_counts(self):
+        alpha = 21.5 * PS
+        t_off = measure.offset(alpha, 0.2 * NS, 5)
+        self.assertAlmostEqual(t_off / PS, 81.75, places=6)
+        self.assertEqual(measure.predicted_count(0.2 * NS, t_off, alpha), 5)
+        self.assertEqual(measure.predicted_count(2 * NS, t_off, alpha), 89)
+        self.assertEqual(measure.predicted_count(1 * NS, t_off, alpha), 42)
+        with self.assertRaises(measure.MeasureError):
+            measure.offset(alpha, 0.2 * NS, -1)
+        with self.assertRaises(measure.MeasureError):
+            measure.predicted_count(2 * NS, t_off, -alpha)
+
+    def test_line_error(self):
+        self.assertAlmostEqual(measure.line_error(90, 45, 9), 0)
+        self.assertAlmostEqual(measure.line_error(90, 45, 7), 2)
+        self.assertAlmostEqual(measure.line_error(90, 46, 7), 3.8)
+        self.assertAlmostEqual(measure.line_error(46, 90, 7), 118.2)
+
+    def test_lsb(self):
+        self.assertAlmostEqual(measure.lsb_ps(90, 45), 1000 / 45)
+        with self.assertRaises(measure.MeasureError):
+            measure.lsb_ps(45, 90)
+
+
+class Trim(unittest.TestCase):
+    @staticmethod
+    def table(codes=32, top=45.0, bottom=15.0):
+        return [top + (bottom - top) * code / (codes - 1) for code in range(codes)]
+
+    def search(self, alphas):
+        calls = []
+        code, known = measure.search_code(lambda code: calls.append(code) or alphas[code])
+        self.assertLessEqual(len(calls), 7)
+        self.assertEqual(len(calls), len(set(calls)))
+        return code
+
+    def test_nearest_from_either_side(self):
+        def steps(above, below):
+            return [above + 0.5 * (19 - code) if code <= 19 else below - 0.5 * (code - 20) for code in range(32)]
+
+        self.assertEqual(self.search(steps(22.2, 21.0)), 20)
+        self.assertEqual(self.search(steps(21.8, 21.0)), 19)
+        self.assertEqual(self.search(steps(21.9, 21.2)), 20)
+        self.assertEqual(self.search(steps(21.7, 20.8)), 19)
+
+    def test_matches_exhaustive(self):
+        for top, bottom in ((45, 15), (30, 20), (60, 18), (23, 19)):
+            alphas = self.table(top=top, bottom=bottom)
+            best = min(range(32), key=lambda code: abs(alphas[code] - 21.5))
+            self.assertEqual(self.search(alphas), best)
+
+    def test_out_of_reach(self):
+        self.assertEqual(self.search(self.table(top=40, bottom=25)), 31)
+        self.assertEqual(self.search(self.table(top=20, bottom=10)), 0)
+
+    def test_nan_alpha(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.search_code(lambda code: math.nan)
+
+    def test_rejection(self):
+        self.assertEqual(measure.rejection(90, 21.5, 5), "")
+        self.assertEqual(measure.rejection(83, 17.6, 5), "")
+        self.assertEqual(measure.rejection(97, 24.2, 5), "")
+        self.assertIn("N(2 ns) 82", measure.rejection(82, 21.5, 5))
+        self.assertIn("N(2 ns) 98", measure.rejection(98, 21.5, 5))
+        self.assertIn("alpha 17.50", measure.rejection(90, 17.5, 5))
+        self.assertIn("alpha 24.30", measure.rejection(90, 24.3, 5))
+        self.assertIn("first lap", measure.rejection(90, 21.5, 0))
+
+
+class Report(unittest.TestCase):
+    def test_lines(self):
+        self.assertEqual(measure.figure_lines({"n_2ns": 90, "lsb_ps": 22.2222222}), ["n_2ns = 90", "lsb_ps = 22.222"])
+
+    def test_bad_figure(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.figure_lines({"lsb_ps": math.nan})
+        with self.assertRaises(measure.MeasureError):
+            measure.figure_lines({"lsb_ps": "22"})
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,246 @@
+"""Waveform measurements of the pulse-shrinking TDC: lap widths, counts, the shrink model and the trim search."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+TARGET_ALPHA_PS = 21.5
+ACCEPTED_ALPHA_PS = (17.6, 24.2)
+ACCEPTED_N_2NS = (83, 97)
+FIT_LAPS = (3, 5)
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# Waveform files
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, as {name: array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two samples")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if header[:1] != ["time"] or missing:
+        raise MeasureError(f"{path}: header {header} lacks time or {missing}")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable sample ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows do not match the {len(header)} columns of the header")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: NaN or infinite sample")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    return {name: data[:, header.index(name)] for name in ["time", *names]}
+
+
+def read_print(path):
+    """Values of ngspice 'print' lines (name = number) as {name: value}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition("=")
+        if equals:
+            try:
+                found[name.strip()] = float(value)
+            except ValueError:
+                raise MeasureError(f"{path}: '{line.strip()}' holds no number") from None
+    return found
+
+
+# Edges
+
+def crossings(time, value, level, rising):
+    """Times at which value crosses level upward (rising) or downward, interpolated linearly."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be arrays of equal length, at least two")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("NaN in the waveform")
+    above = value > level
+    index = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
+    step = value[index + 1] - value[index]
+    return time[index] + (level - value[index]) * (time[index + 1] - time[index]) / step
+
+
+def lap_widths(time, loop, level, after=0.0):
+    """Leading-edge times and widths of the pulses at the loop node after a time, lap 1 first.
+
+    A pulse still high at the end of the waveform has no width and is left out."""
+    rises = crossings(time, loop, level, True)
+    falls = crossings(time, loop, level, False)
+    rises = rises[rises > after]
+    leading, widths = [], []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size == 0:
+            break
+        leading.append(rise)
+        widths.append(later[0] - rise)
+    if not leading:
+        raise MeasureError("no whole pulse at the loop node")
+    return np.array(leading), np.array(widths)
+
+
+def loop_delay(leading, laps=FIT_LAPS):
+    """Mean leading-edge round trip between the given laps, counted from 1."""
+    first, last = laps
+    if len(leading) < last:
+        raise MeasureError(f"loop delay needs {last} laps, only {len(leading)} arrived")
+    return (leading[last - 1] - leading[first - 1]) / (last - first)
+
+
+def edge_count(time, signal, level, after=0.0):
+    """Number of rising edges after a time."""
+    rises = crossings(time, signal, level, True)
+    return int(np.count_nonzero(rises > after))
+
+
+def idle_time(time, busy, level, after):
+    """Time at which busy fell for good after a time. Busy must have risen after that time and be low at the end."""
+    rises = crossings(time, busy, level, True)
+    falls = crossings(time, busy, level, False)
+    if not np.any(rises > after):
+        raise MeasureError("busy never rose after the pulse")
+    if busy[-1] > level:
+        raise MeasureError("busy still high at the end of the run")
+    return falls[-1]
+
+
+def window(time, value, start, stop):
+    """The samples of value from start to stop."""
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no sample between {start:g} and {stop:g} s")
+    return value[inside]
+
+
+def count_from_bits(levels, high):
+    """Count from the counter outputs, q7 first. Every level must sit within 25% of its rail."""
+    levels = np.asarray(levels, float)
+    if levels.size != 8 or not np.all(np.isfinite(levels)):
+        raise MeasureError(f"eight finite counter levels needed, got {levels}")
+    ones = levels > 0.75 * high
+    zeros = levels < 0.25 * high
+    if not np.all(ones | zeros):
+        raise MeasureError(f"counter output between the rails: {levels}")
+    return int(sum(1 << (7 - bit) for bit in range(8) if ones[bit]))
+
+
+# Shrink model
+
+def lap_slope(widths, laps=FIT_LAPS):
+    """Width lost per lap, least squares over the given laps (counted from 1), and the fitted width at lap 0."""
+    first, last = laps
+    if len(widths) < last:
+        raise MeasureError(f"the fit needs {last} laps, only {len(widths)} measured")
+    lap = np.arange(first, last + 1)
+    slope, intercept = np.polyfit(lap, np.asarray(widths[first - 1:last], float), 1)
+    return -slope, intercept
+
+
+def shrink_fit(runs, laps=FIT_LAPS):
+    """alpha and the entry offset from {input width: loop widths per lap}.
+
+    alpha is the mean of each run's width lost per lap. The entry offset is the mean of the
+    input width less the width at lap 0 on a line of slope alpha through each run's fit laps."""
+    if len(runs) < 2:
+        raise MeasureError("the shrink fit needs runs at two widths")
+    alphas = [lap_slope(widths, laps)[0] for widths in runs.values()]
+    alpha = float(np.mean(alphas))
+    if not alpha > 0:
+        raise MeasureError(f"the pulse does not shrink (alpha {alpha:g})")
+    lap = np.arange(laps[0], laps[1] + 1)
+    entry = np.mean([width - (np.mean(widths[laps[0] - 1:laps[1]]) + alpha * lap.mean()) for width, widths in runs.items()])
+    return alpha, float(entry)
+
+
+def offset(alpha, width, count):
+    """T_off that puts the count of a short pulse run to extinction in the middle of its step.
+
+    The entry offset of the gate and the faster shrink of the last laps are both inside it. A
+    pulse that dies before its first lap (count 0) only shows that T_off is above width - alpha."""
+    if count < 0:
+        raise MeasureError(f"a count of {count} gives no offset")
+    return width - (count + 0.5) * alpha
+
+
+def predicted_count(width, t_off, alpha):
+    """N(W) = floor((W - T_off) / alpha)."""
+    if not alpha > 0:
+        raise MeasureError(f"alpha must be positive, got {alpha:g}")
+    return int(math.floor((width - t_off) / alpha + 1e-9))
+
+
+def line_error(n_2ns, n_1ns, n_0p2ns):
+    """Distance of the 0.2 ns count from the line through the 2 ns and 1 ns counts."""
+    return abs(n_0p2ns - (n_1ns - 0.8 * (n_2ns - n_1ns)))
+
+
+def lsb_ps(n_2ns, n_1ns):
+    if n_2ns <= n_1ns:
+        raise MeasureError(f"the 2 ns count {n_2ns} is not above the 1 ns count {n_1ns}")
+    return 1000.0 / (n_2ns - n_1ns)
+
+
+# Trim
+
+def search_code(alpha_of, target=TARGET_ALPHA_PS, codes=32):
+    """The code whose alpha is nearest the target, for alpha falling as the code rises.
+
+    Bisection finds the first code at or below the target in log2(codes) steps, and that code
+    or its lower neighbour is chosen, so alpha_of runs at most log2(codes) + 2 times."""
+    known = {}
+
+    def alpha(code):
+        if code not in known:
+            known[code] = alpha_of(code)
+            if not math.isfinite(known[code]):
+                raise MeasureError(f"alpha at code {code} is {known[code]}")
+        return known[code]
+
+    low, high = 0, codes - 1
+    while low < high:
+        middle = (low + high) // 2
+        if alpha(middle) <= target:
+            high = middle
+        else:
+            low = middle + 1
+    candidates = [code for code in (low - 1, low) if code >= 0]
+    return min(candidates, key=lambda code: (abs(alpha(code) - target), code)), known
+
+
+def rejection(model_n_2ns, alpha, short_count):
+    """Why a trim point is not accepted, or an empty string. short_count is the count of the 0.2 ns pulse."""
+    reasons = []
+    if short_count < 1:
+        reasons.append("the 0.2 ns pulse died before its first lap, so T_off is unknown")
+    if not ACCEPTED_N_2NS[0] <= model_n_2ns <= ACCEPTED_N_2NS[1]:
+        reasons.append(f"model N(2 ns) {model_n_2ns} is outside {ACCEPTED_N_2NS[0]} to {ACCEPTED_N_2NS[1]}")
+    if not ACCEPTED_ALPHA_PS[0] <= alpha <= ACCEPTED_ALPHA_PS[1]:
+        reasons.append(f"alpha {alpha:.2f} ps is outside {ACCEPTED_ALPHA_PS[0]} to {ACCEPTED_ALPHA_PS[1]} ps")
+    return " and ".join(reasons)
+
+
+# Report
+
+def figure_lines(figures):
+    """'name = number' lines. Integers print as such, other numbers with five significant digits."""
+    lines = []
+    for name, value in figures.items():
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, float, np.integer, np.floating)):
+            raise MeasureError(f"figure {name} is not a number: {value!r}")
+        if not math.isfinite(value):
+            raise MeasureError(f"figure {name} is {value}")
+        lines.append(f"{name} = {int(value)}" if isinstance(value, (int, np.integer)) else f"{name} = {value:.5g}")
+    return lines
