@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/netlist/%.spice,$(SCHEMATICS))
 CORNER ?= tt_1p20V_27C
 
-.PHONY: all setup netlist convert signoff test
+.PHONY: all setup netlist convert signoff test sigma
 all: setup netlist cosim cells
 
 include mk/logic.mk
@@ -40,3 +40,7 @@ signoff: all
 
 test: all rtl-test
 	$(PYTHON) -m unittest discover -s tests -t . -v
+
+# Spread of alpha over 16 mismatch samples of the macro at code 16, typical corner
+sigma: all
+	signoff sim signoff/tdc.toml ring_alpha --corner tt_1p20V_27C --samples 16

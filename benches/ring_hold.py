@@ -27,8 +27,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     level = float(os.environ["SIGNOFF_VDD"]) / 2
     files = sorted(folder.glob("hold_*.txt"))
-    if len(files) != 6:
-        raise measure.MeasureError(f"{folder}: expected 6 hold runs, found {len(files)}")
+    if len(files) != 8:
+        raise measure.MeasureError(f"{folder}: expected 8 hold runs, found {len(files)}")
     results = {}
     for path in files:
         width = float(re.fullmatch(r"hold_([\d.]+)\.txt", path.name)[1]) * 1e-9

@@ -31,7 +31,7 @@ xdut VDD 0 pulse iref t4 t3 t2 t1 t0 pd arm run lap busy taken vdd_sw tdc_macro
 set wr_singlescale
 set wr_vecnames
 save v(xdut.loop) v(busy)
-foreach w 2.0 2.2 2.4 2.6 2.8 3.0
+foreach w 2.0 2.1 2.2 2.3 2.4 2.6 2.8 3.0
   alterparam width = $w
   reset
   tran 10p 24n 0 10p

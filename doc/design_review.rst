@@ -7,6 +7,11 @@ case, how serious it was, what the design does about it, and the run that shows 
 Where that run belongs to a block or bench that is not built yet, the last column says
 so, and the item is on the pending list (signoff/pending).
 
+Since the review, the injection gate stretches every admitted pulse by a fixed 0.14 to
+0.29 ns, because the ring drops pulses narrower than about 0.23 ns. This changes what
+T_off holds (its 120 ps budget now refers to the input width), and design failures
+describes the change. It has not yet been read against the plan by a second reader.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 8 30 22

@@ -62,3 +62,37 @@ of ring activity at ff_1p32V_0C, which puts a 2 ns conversion at ss near 1,100 C
 KLU and a 10 ps step bring it to 0.9 CPU s a ns. Against the 5 ps step, alpha moved by
 0.1 ps at ss_1p08V_70C and 0.1 ps (0.3%) at ff_1p32V_0C. The noise decks keep the
 default solver, because KLU breaks .noise.
+
+The ring dropped pulses narrower than about 230 ps
+--------------------------------------------------
+
+A 1 ns pulse at tt shrank by 21 ps a lap down to about 330 ps, then by 24, 27 and 34 ps,
+and died near 250 ps, so a 0.2 ns pulse was lost before its first lap and T_off came out
+at 230 to 280 ps against the 120 ps that the plan allows. The element's nodes rise in
+92 ps and fall in 52 ps (10 to 90%), and a pulse narrower than a few such transitions
+never reaches the rail. An element of four faster inverters at L 0.13 um moved the limit
+only to about 150 to 180 ps and broke the loop-delay bound at ss, because the ss to ff
+ratio of a short-channel stage alone is 2.33.
+
+The injection gate now stretches the admitted pulse by a fixed amount (two skewed
+inverters after the admission NAND, strong devices on the leading edges and weak long
+ones on the trailing edges). The stretch is 0.23 ns at tt, 0.29 ns at ss and 0.14 ns at
+ff, so a 0.2 ns input enters the ring at about 0.41 ns and keeps 9 to 13 laps. A fixed
+offset cancels in the correction with Tref and Tref/2, and the element, alpha and its
+spread are unchanged.
+
+The first lap stretches with the pulse width
+--------------------------------------------
+
+With the stretch in place, convert at tt counted 99, 49 and 9 for 2, 1 and 0.2 ns. The
+three counts lie on one line, but its slope is 20.0 ps a count while every lap of the
+2 ns run loses 21.0 ps. The widths at the gate output and after 16 and 32 elements show
+why: in the first lap the elements widen a 2 ns pulse by 84 ps, a 1 ns pulse by 44 ps
+and a 0.2 ns pulse by 2 ps. vdd_sw starts to droop (about 4.5% at tt) when the pulse
+enters, with a time constant of about 0.66 ns set by the header and its decoupling, so
+the leading edge crosses the first elements on a higher supply than the trailing edge,
+and more so the longer the pulse. The two-point correction takes out the part that is
+linear in width only. This is open: model_agreement misses at tt (4.0%) because one
+T_off cannot hold a width-dependent entry, and the fix (a decoupling time constant far
+from the pulse widths, or a supply that has drooped before the pulse enters) is not
+chosen yet.

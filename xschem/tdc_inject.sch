@@ -109,7 +109,7 @@ C {lab_pin.sym} 520 370 0 1 {name=l54 lab=out}
 C {lab_pin.sym} 520 340 0 1 {name=l55 lab=vdd}
 C {lv_pmos.sym} 640 340 0 0 {name=M6 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 660 310 0 1 {name=l56 lab=vdd}
-C {lab_pin.sym} 620 340 0 0 {name=l57 lab=admit_b}
+C {lab_pin.sym} 620 340 0 0 {name=l57 lab=admit_late_b}
 C {lab_pin.sym} 660 370 0 1 {name=l58 lab=out}
 C {lab_pin.sym} 660 340 0 1 {name=l59 lab=vdd}
 C {lv_nmos.sym} 500 440 0 0 {name=M7 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 520 470 0 1 {name=l62 lab=stack_out}
 C {lab_pin.sym} 520 440 0 1 {name=l63 lab=vss}
 C {lv_nmos.sym} 500 540 0 0 {name=M8 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 520 510 0 1 {name=l64 lab=stack_out}
-C {lab_pin.sym} 480 540 0 0 {name=l65 lab=admit_b}
+C {lab_pin.sym} 480 540 0 0 {name=l65 lab=admit_late_b}
 C {lab_pin.sym} 520 570 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 520 540 0 1 {name=l67 lab=vss}
 T {wire load estimate, 30 um} 760 430 0 0 0.2 0.2 {}
@@ -137,3 +137,34 @@ C {opin.sym} -160 -380 0 0 {name=p5 lab=out}
 C {opin.sym} -160 -350 0 0 {name=p6 lab=taken}
 C {iopin.sym} -200 -320 0 1 {name=p7 lab=vdd}
 C {iopin.sym} -200 -290 0 1 {name=p8 lab=vss}
+C {lv_pmos.sym} 1100 300 0 0 {name=MS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1120 270 0 1 {name=ls1 lab=vdd}
+C {lab_pin.sym} 1080 300 0 0 {name=ls2 lab=admit_b}
+C {lab_pin.sym} 1120 330 0 1 {name=ls3 lab=admit_late}
+C {lab_pin.sym} 1120 300 0 1 {name=ls4 lab=vdd}
+C {lv_nmos.sym} 1100 420 0 0 {name=MS2 l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1120 390 0 1 {name=ls5 lab=admit_late}
+C {lab_pin.sym} 1080 420 0 0 {name=ls6 lab=admit_b}
+C {lab_pin.sym} 1120 450 0 1 {name=ls7 lab=vss}
+C {lab_pin.sym} 1120 420 0 1 {name=ls8 lab=vss}
+C {lv_nmos.sym} 1340 420 0 0 {name=MS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1360 390 0 1 {name=ls9 lab=admit_late_b}
+C {lab_pin.sym} 1320 420 0 0 {name=ls10 lab=admit_late}
+C {lab_pin.sym} 1360 450 0 1 {name=ls11 lab=vss}
+C {lab_pin.sym} 1360 420 0 1 {name=ls12 lab=vss}
+C {lv_pmos.sym} 1340 300 0 0 {name=MS4 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1360 270 0 1 {name=ls13 lab=vdd}
+C {lab_pin.sym} 1320 300 0 0 {name=ls14 lab=admit_late}
+C {lab_pin.sym} 1360 330 0 1 {name=ls15 lab=admit_late_b}
+C {lab_pin.sym} 1360 300 0 1 {name=ls16 lab=vdd}
+C {capa.sym} 1500 360 0 0 {name=C4 m=1 value=1f}
+C {lab_pin.sym} 1500 330 0 0 {name=ls17 lab=admit_late}
+C {lab_pin.sym} 1500 390 0 0 {name=ls18 lab=vss}
+C {capa.sym} 1580 360 0 0 {name=C5 m=1 value=1f}
+C {lab_pin.sym} 1580 330 0 0 {name=ls19 lab=admit_late_b}
+C {lab_pin.sym} 1580 390 0 0 {name=ls20 lab=vss}
+T {admission stretch: the admitted pulse leaves about 0.23 ns wider at tt (0.29 ss, 0.14 ff)} 1060 180 0 0 0.25 0.25 {}
+T {so that a 0.2 ns input still starts well above the 0.23 ns at which the ring drops a pulse} 1060 205 0 0 0.25 0.25 {}
+T {strong fast leading edges, weak long devices on the trailing edges} 1060 230 0 0 0.25 0.25 {}
+T {after admit_b, because closed drops enable soon after pulse falls} 1060 255 0 0 0.25 0.25 {}
+T {wire load estimate, 10 um} 1480 300 0 0 0.2 0.2 {}
