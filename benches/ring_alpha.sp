@@ -25,7 +25,7 @@ rpulse pulse_source pulse 50
 
 xdut VDD 0 pulse iref t4 t3 t2 t1 t0 pd arm run lap busy taken vdd_sw tdc_macro
 
-.tran 10p 50n 0 10p
+.tran 10p 62n 0 10p
 .meas tran rise3 when v(xdut.loop)='vdd/2' rise=3
 .meas tran fall3 when v(xdut.loop)='vdd/2' fall=3
 .meas tran rise7 when v(xdut.loop)='vdd/2' rise=7

@@ -29,8 +29,8 @@ describes the change. It has not yet been read against the plan by a second read
      - Edge devices at L 0.22 um as two separately drawn fingers, a built-in stretch
        so that the trim works on a large starved part, and a trim reach set from corners
        plus 4 sigma (see R18).
-     - ``make sigma`` (16 ring samples at tt). The 300-sample element target and the
-       spread bench are not built yet.
+     - ``make sigma`` (16 samples of the macro at tt, code 16): sigma 6.4 ps a lap. The
+       300-sample element target and the spread bench are not built yet.
    * - R2
      - A header small enough to leak 12 nA drops the supply of the ring by 60 to 95 mV,
        so block runs and the macro disagree and "vdd_sw within 1%" never holds.
@@ -132,8 +132,10 @@ describes the change. It has not yet been read against the plan by a second read
    * - R18
      - sigma of alpha at 3 ps costs about three times the energy limit.
      - serious
-     - sigma of alpha of about 6 ps a lap with a built-in stretch near -20 ps so that the
-       trim works on a starved part of 20 to 70 ps.
+     - A built-in stretch near -23 ps at tt so that the trim works on a starved part of
+       20 to 70 ps. sigma of alpha is 6.4 ps a lap at tt, above the 4.4 ps that the budget
+       allows there, and alpha spans 1.1 to 83 ps over the codes at tt, which reaches
+       +3.2 and -9.7 sigma from the 21.5 ps target, so the DAC range must be re-centred.
      - ``make sigma`` at tt. The spread bench is not built yet.
    * - R19
      - The jitter budget was priced at tt but binds at ss.

@@ -27,7 +27,28 @@ the two-point correction with Tref and Tref/2.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (no layout is drawn yet), made by `signoff sim signoff/tdc.toml
+BENCH` at each corner on the commit that adds this table; CI's `signoff run` repeats the same
+runs. "Spec" is the specification's limit.
+
+| Figure | Spec | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_70C | ff_1p32V_0C | ff_1p32V_70C |
+|---|---|---|---|---|---|---|
+| trim code (convert) | | 16 | 9 | 9 | 20 | 19 |
+| N for 2 ns (convert) | 80 to 120 | 99 | 96 | 100 | 96 | 94 |
+| N for 1 ns, 0.2 ns (convert) | | 49, 9 | 47, 7 | 49, 8 | 48, 9 | 47, 9 |
+| LSB, ps (convert) | 17 to 25 | 20.0 | 20.4 | 19.6 | 20.8 | 21.3 |
+| 0.2 ns count off the two-point line (convert) | at most 3 | 0 | 0.8 | 0.2 | 0.6 | 0.4 |
+| predicted N for 2 ns against transistors, % (convert) | at most 3 | 4.0 | 5.2 | 6.0 | 4.2 | 4.3 |
+| alpha, laps 3 to 5, ps (convert) | | 20.9 | 21.5 | 21.0 | 21.6 | 22.2 |
+| loop delay, ns (convert) | | 3.92 | 5.36 | 5.74 | 2.87 | 3.19 |
+| lowest vdd_sw in the 2 ns conversion, V (convert) | | 1.144 | 1.039 | 1.035 | 1.249 | 1.246 |
+| widest pulse held for a lap at code 31, ns (ring_hold) | at least 2.2 | 3.0 | 3.0 | 3.0 | 2.3 | 2.6 |
+| CPU time of the 2 ns conversion, s (convert) | | 443 | 469 | 520 | 416 | 341 |
+
+ring_hold sweeps 2.0 to 3.0 ns, so 3.0 means the whole sweep was held. The predicted count
+misses because the first lap widens a pulse by more the longer it is, which is open
+(see doc/failures.rst). Sixteen mismatch samples at tt (`make sigma`, code 16) give alpha
+from 10.3 to 30.4 ps with a sigma of 6.4 ps a lap.
 
 ## Use
 
