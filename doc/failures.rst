@@ -26,7 +26,8 @@ devices are two fingers each, drawn as separate instances, at L 0.22 um.
 Sixteen samples of the new ring at tt (vbias 0.79 V, laps 3 to 7) gave a sigma of alpha
 of 7.8 ps, and 32 more seeds of a single pass gave 5.8 ps. Runs with mismatch on one
 device class at a time put 5.1 ps on the NMOS, 4.3 ps on the PMOS, 0.4 ps on the tails
-and 1.5 ps on the injection gate. The spread is still above the 4.4 ps at tt that the
+and 1.5 ps on the injection gate. The macro at code 16 (``make sigma``, 16 samples, DAC
+mismatch included) gives 6.4 ps. The spread is still above the 4.4 ps at tt that the
 plan budgets, because larger edge devices would cost energy that the 400 pJ limit does
 not leave, so the trim reach is sized for it instead.
 
