@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/netlist/%.spice,$(SCHEMATICS))
 CORNER ?= tt_1p20V_27C
 
-.PHONY: all setup netlist convert signoff test sigma
+.PHONY: all setup netlist convert signoff test sigma blocks
 all: setup netlist cosim cells
 
 include mk/logic.mk
@@ -44,3 +44,9 @@ test: all rtl-test
 # Spread of alpha over 16 mismatch samples of the macro at code 16, typical corner
 sigma: all
 	signoff sim signoff/tdc.toml ring_alpha --corner tt_1p20V_27C --samples 16
+
+# Block decks that no row of the specification uses, at every corner
+BLOCK_BENCHES := header_droop header_leak header_wake dac_codes dac_wake dac_noise ring_alpha
+blocks: all
+	signoff sim signoff/tdc.toml $(BLOCK_BENCHES) \
+	  --corner tt_1p20V_27C,ss_1p08V_0C,ss_1p08V_70C,ff_1p32V_0C,ff_1p32V_70C --out $(BUILD)/signoff/blocks

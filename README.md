@@ -27,9 +27,9 @@ the two-point correction with Tref and Tref/2.
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), made by `signoff sim signoff/tdc.toml
-BENCH` at each corner on the commit that adds this table; CI's `signoff run` repeats the same
-runs. "Spec" is the specification's limit.
+Figures from the schematic (no layout is drawn yet), from the CI run of `signoff run
+signoff/tdc.toml` (benches convert and ring_hold), which `signoff sim` at each corner gave
+alike. CPU seconds depend on the machine's load. "Spec" is the specification's limit.
 
 | Figure | Spec | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_70C | ff_1p32V_0C | ff_1p32V_70C |
 |---|---|---|---|---|---|---|
@@ -43,12 +43,13 @@ runs. "Spec" is the specification's limit.
 | loop delay, ns (convert) | | 3.92 | 5.36 | 5.74 | 2.87 | 3.19 |
 | lowest vdd_sw in the 2 ns conversion, V (convert) | | 1.144 | 1.039 | 1.035 | 1.249 | 1.246 |
 | widest pulse held for a lap at code 31, ns (ring_hold) | at least 2.2 | 3.0 | 3.0 | 3.0 | 2.3 | 2.6 |
-| CPU time of the 2 ns conversion, s (convert) | | 443 | 469 | 520 | 416 | 341 |
+| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 389 | 491 | 525 | 436 | 370 |
 
 ring_hold sweeps 2.0 to 3.0 ns, so 3.0 means the whole sweep was held. The predicted count
 misses because the first lap widens a pulse by more the longer it is, which is open
 (see doc/failures.rst). Sixteen mismatch samples at tt (`make sigma`, code 16) give alpha
-from 10.3 to 30.4 ps with a sigma of 6.4 ps a lap.
+from 10.3 to 30.4 ps with a sigma of 6.4 ps a lap. The last CI run took 17 minutes of
+wall time and 111 CPU minutes on 8 cores, before the block decks were added to it.
 
 ## Use
 
@@ -59,7 +60,8 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `make convert` | builds the netlists and the counter, then converts a 2 ns, a 1 ns and a 0.2 ns pulse with the whole macro at tt_1p20V_27C (about 15 CPU minutes) |
 | `make test` | builds everything and passes the tests: the measurement code's unit tests and the lap counter's RTL test |
 
-`make sigma` runs 16 mismatch samples of alpha at a fixed code. `.ci/run` is the CI job.
+`make sigma` runs 16 mismatch samples of alpha at a fixed code, and `make blocks` runs the
+header and DAC decks at every corner. `.ci/run` is the CI job.
 
 ## Sign-off
 
