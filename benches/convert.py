@@ -27,15 +27,14 @@ COUNTER_HIGH = 1.2
 # Pins of tdc_macro in order. A pin is wired to the bench node of its own name.
 MACRO_PORTS = "VDD VSS pulse iref trim4 trim3 trim2 trim1 trim0 pd arm run lap busy taken vdd_sw".split()
 
-# Static inputs at every conversion; those that the macro lacks are left out
-DITHER_LEVEL = 4
+# Saved vectors by role
+PROBES = {"lap": "v(lap)", "busy": "v(busy)", "taken": "v(taken)",
+          "loop": "v(xdut.loop)", "vbias": "v(xdut.vbias)", "vdd_sw": "v(vdd_sw)"}
 
 
 def static_inputs(code):
-    levels = {"pd": 0}
-    levels |= {f"trim{bit}": (code >> bit) & 1 for bit in range(5)}
-    levels |= {f"dth{bit}": (DITHER_LEVEL >> bit) & 1 for bit in range(4)}
-    return {name: level for name, level in levels.items() if name in MACRO_PORTS}
+    """Levels held through a conversion: powered up, trim bits of the code."""
+    return {"pd": 0} | {f"trim{bit}": (code >> bit) & 1 for bit in range(5)}
 
 
 
@@ -92,20 +91,14 @@ def stimulus(setup, run):
     return lines
 
 
-def device(setup, run):
+def device():
     nodes = {"VSS": "0"}
     return ["", "* macro", f"xdut {' '.join(nodes.get(port, port) for port in MACRO_PORTS)} tdc_macro"]
 
 
-def probes(setup):
-    """Saved vectors by role."""
-    saved = {"lap": "v(lap)", "busy": "v(busy)", "taken": "v(taken)"}
-    return saved | {"loop": "v(xdut.loop)", "vbias": "v(xdut.vbias)", "vdd_sw": "v(vdd_sw)"}
-
-
 def control(setup, run):
     bits = [f"v(q{bit})" for bit in range(7, -1, -1)]
-    saved = list(probes(setup).values())
+    saved = list(PROBES.values())
     if run.short:
         # Stop when the counter reaches 6, after the last fit lap has gone past.
         stop = f"stop when v(q2) > {COUNTER_HIGH / 2:g} when v(q1) > {COUNTER_HIGH / 2:g}"
@@ -114,7 +107,7 @@ def control(setup, run):
         stop = f"stop when time > {run.busy_after_ns:.4g}n when v(busy) < {setup.half:g}"
     return ["", ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved + bits)}", stop,
             f"tran {setup.step_ps:g}p {run.stop_ns:.4g}n 0 {setup.step_ps:g}p", "let last = length(time) - 1",
-            f"print {' '.join(f'{name}[last]' for name in bits + [probes(setup)['busy']])} > end.txt",
+            f"print {' '.join(f'{name}[last]' for name in bits + [PROBES['busy']])} > end.txt",
             f"wrdata waves.txt {' '.join(saved)}", ".endc"]
 
 
@@ -134,7 +127,7 @@ def write_deck(setup, run):
     lines = [f"convert {run.label}, code {run.code}, {run.width_ns:g} ns pulse", f".include {setup.header}", ".option klu",
              f".include {setup.netlist}", *(f".include {ROOT / level}" for level in levels),
              f".include {setup.folder / 'lap_counter_cosim.spice'}", ""]
-    lines += stimulus(setup, run) + device(setup, run)
+    lines += stimulus(setup, run) + device()
     lines += ["", "* counter", "xcounter lap clear_n q0 q1 q2 q3 q4 q5 q6 q7 vdd_sw 0 lap_counter_cosim"]
     lines += control(setup, run) + [".end"]
     (run.folder / "deck.sp").write_text("\n".join(lines) + "\n")
@@ -195,9 +188,8 @@ class Result:
 
 
 def result(setup, run):
-    names = probes(setup)
-    raw = measure.read_wrdata(run.folder / "waves.txt", list(names.values()))
-    waves = {role: raw[name] for role, name in names.items()} | {"time": raw["time"]}
+    raw = measure.read_wrdata(run.folder / "waves.txt", list(PROBES.values()))
+    waves = {role: raw[name] for role, name in PROBES.items()} | {"time": raw["time"]}
     start = (PULSE_NS - 1) * 1e-9
     settled = {role: waves[role][0] for role in ("loop", "lap", "busy", "taken")}
     if any(level > 0.1 * setup.vdd for level in settled.values()):
@@ -305,8 +297,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"convert failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_bench("convert", main)

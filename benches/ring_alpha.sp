@@ -5,25 +5,10 @@ ring alpha: width lost a lap at a fixed trim code, laps 3 to 7
 
 * Code 16 is near the trim point at tt, so mismatch samples here show the spread
 * that the trim must take up.
-vsupply VDD 0 {vdd}
-vt4 t4 0 {vdd}
-vt3 t3 0 0
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
-vpd pd 0 0
-iiref iref 0 10u
-rref iref 0 1meg
-cref iref 0 5p
-
-vrun run_source 0 pwl(0 0 1n 0 1.05n {vdd})
-rrun run_source run 1k
-varm arm_source 0 pwl(0 0 2n 0 2.05n {vdd})
-rarm arm_source arm 1k
+.param code=16
+.include benches/macro_fixture.spice
 vpulse pulse_source 0 pwl(0 0 8n 0 8.05n {vdd} 10n {vdd} 10.05n 0)
 rpulse pulse_source pulse 50
-
-xdut VDD 0 pulse iref t4 t3 t2 t1 t0 pd arm run lap busy taken vdd_sw tdc_macro
 
 .tran 10p 62n 0 10p
 .meas tran rise3 when v(xdut.loop)='vdd/2' rise=3

@@ -45,8 +45,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"ring_hold failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_bench("ring_hold", main)

@@ -16,6 +16,11 @@ does not scale. At 0.95 V one sample was down to 4.4 ps. The shrink was the smal
 difference of two large starved delays, and the 2 nm length mismatch of 0.2 um devices
 alone is 1%.
 
+A first rework starved only the first inverter of an otherwise plain pair. With the
+tail on vbias fully on, an 8-element chain scaled to a lap still stretched by 400 to 2,000 ps, and
+the figure moved by about 1,000 ps a lap for 0.5 um of PMOS width: the shrink was the
+difference of an N-driven and a P-driven edge, which no trim range follows over corners.
+
 The element now has two identical inverters with a series tail device each. Only the
 first tail sits on vbias, and the second one's gate is tied to vdd, so N and P strength
 cancel between the leading and the trailing edge at every corner. The second tail is
@@ -97,3 +102,29 @@ linear in width only. This is open: model_agreement misses at tt (4.0%) because 
 T_off cannot hold a width-dependent entry, and the fix (a decoupling time constant far
 from the pulse widths, or a supply that has drooped before the pulse enters) is not
 chosen yet.
+
+Trim range off centre
+---------------------
+
+The DAC was sized for vbias of about 0.68 to 0.92 V at tt before the ring's trim point
+was known. With the ring as built, alpha at tt runs from 83 ps at code 0 to 1.1 ps at
+code 31 (mlaps runs of the macro), so a chip whose alpha sits more than 20 ps (3.2 sigma)
+above nominal cannot be trimmed to 21.5 ps, while the low side reaches 9.7 sigma. The
+current range and base are to be moved up and the steps near the target (about 9% a code)
+checked on the trim_step bench. This is open.
+
+vbias moves during a conversion
+-------------------------------
+
+convert measures a peak-to-peak vbias excursion of 343 uV at tt and 250 to 482 uV at
+the other corners over the 2 ns conversion, against the plan's 100 uV. The cause is not
+analysed yet. Candidates are the kick of the 32 tail gates as the edges pass and the
+DAC's output resistance of about 25 kohm. This is open.
+
+DAC settling at the fast corners
+--------------------------------
+
+dac_wake settles vbias to 0.1% in 0.67 us at ss_1p08V_0C but in 0.79 us at ff_1p32V_0C
+and 0.84 us at ff_1p32V_70C, where vbias overshoots by 72 to 87 mV while the iref pin's
+5 pF charges. The 0.8 us aim is missed at ff_1p32V_70C, and the whole wake row (1 us) is
+not built yet. This is open.

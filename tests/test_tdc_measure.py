@@ -1,5 +1,7 @@
 """Unit tests of tools/tdc_measure.py on synthetic waveforms."""
 
+import contextlib
+import io
 import math
 import sys
 import unittest
@@ -246,6 +248,20 @@ class Report(unittest.TestCase):
             measure.figure_lines({"lsb_ps": math.nan})
         with self.assertRaises(measure.MeasureError):
             measure.figure_lines({"lsb_ps": "22"})
+
+
+
+class Bench(unittest.TestCase):
+    def test_measure_error_exits_1(self):
+        def main():
+            raise measure.MeasureError("no such waveform file")
+        with self.assertRaises(SystemExit) as stop, contextlib.redirect_stderr(io.StringIO()) as said:
+            measure.run_bench("convert", main)
+        self.assertEqual(stop.exception.code, 1)
+        self.assertIn("convert failed: no such waveform file", said.getvalue())
+
+    def test_passes_through(self):
+        measure.run_bench("convert", lambda: None)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Waveform measurements of the pulse-shrinking TDC: lap widths, counts, the shrink model and the trim search."""
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -233,6 +234,15 @@ def rejection(model_n_2ns, alpha, short_count):
 
 
 # Report
+
+def run_bench(name, main):
+    """Runs a bench's main and turns a measurement error into a message and exit status 1."""
+    try:
+        main()
+    except MeasureError as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
 
 def figure_lines(figures):
     """'name = number' lines. Integers print as such, other numbers with five significant digits."""

@@ -1,0 +1,20 @@
+* Macro fixture: supply, trim bits of .param code, powered up, the reference with its
+* 1 Mohm and 5 pF, run at 1 ns and arm at 2 ns through 1 kohm with 50 ps edges.
+* The deck sets code and drives pulse.
+vsupply VDD 0 {vdd}
+vt4 t4 0 {vdd*floor(code/16)}
+vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt0 t0 0 {vdd*(code-2*floor(code/2))}
+vpd pd 0 0
+iiref iref 0 10u
+rref iref 0 1meg
+cref iref 0 5p
+
+vrun run_source 0 pwl(0 0 1n 0 1.05n {vdd})
+rrun run_source run 1k
+varm arm_source 0 pwl(0 0 2n 0 2.05n {vdd})
+rarm arm_source arm 1k
+
+xdut VDD 0 pulse iref t4 t3 t2 t1 t0 pd arm run lap busy taken vdd_sw tdc_macro

@@ -79,7 +79,7 @@ is on the pending list in signoff/pending, which CI prints.
 | spice | tdc_ring and tdc_macro above the leaf cells, and the lap counter's d_cosim wrapper |
 | rtl | lap counter and its testbench |
 | benches | ngspice decks and the convert and ring_hold scripts |
-| tools | measurement code and the counter's synthesis script |
+| tools | measurement code, the counter's synthesis script and the script that draws the bias DAC |
 | doc | design review and design failures |
 | signoff | configuration, the locked limits and the pending list |
 
