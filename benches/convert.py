@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -112,8 +113,18 @@ def control(setup, run):
 
 
 def counter_model(setup):
-    """The d_cosim counter with $ROOT written out, because ngspice does not expand it."""
-    text = (ROOT / "spice/lap_counter_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+    """The d_cosim counter, with the Icarus image copied beside the runs.
+
+    ngspice lowers the case of sim_args, so the image is named by a lower-case path
+    relative to each run's folder instead of by the project's absolute path."""
+    image = ROOT / "build/cosim/lap_counter.vvp"
+    if not image.is_file():
+        raise measure.MeasureError(f"{image}: no counter image; run make cosim")
+    shutil.copyfile(image, setup.folder / "lap_counter.vvp")
+    text = (ROOT / "spice/lap_counter_cosim.spice").read_text()
+    if "$ROOT/build/cosim/lap_counter.vvp" not in text:
+        raise measure.MeasureError("the counter's d_cosim model no longer names $ROOT/build/cosim/lap_counter.vvp")
+    text = text.replace("$ROOT/build/cosim/", "../")
     path = setup.folder / "lap_counter_cosim.spice"
     path.write_text(text)
     return path

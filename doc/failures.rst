@@ -128,3 +128,12 @@ dac_wake settles vbias to 0.1% in 0.67 us at ss_1p08V_0C but in 0.79 us at ff_1p
 and 0.84 us at ff_1p32V_70C, where vbias overshoots by 72 to 87 mV while the iref pin's
 5 pF charges. The 0.8 us aim is missed at ff_1p32V_70C, and the whole wake row (1 us) is
 not built yet. This is open.
+
+Counter image not found from a clone in a mixed-case folder
+-----------------------------------------------------------
+
+convert named the counter's Icarus image by the project's absolute path in the d_cosim
+model, and ngspice lowers the case of sim_args. A clone in a folder with capitals in its
+name ran every conversion without a counter and the bench failed ("Unable to open input
+file"). The bench now copies the image beside its runs and names it by a lower-case
+relative path.
