@@ -43,13 +43,14 @@ alike. CPU seconds depend on the machine's load. "Spec" is the specification's l
 | loop delay, ns (convert) | | 3.92 | 5.36 | 5.74 | 2.87 | 3.19 |
 | lowest vdd_sw in the 2 ns conversion, V (convert) | | 1.144 | 1.039 | 1.035 | 1.249 | 1.246 |
 | widest pulse held for a lap at code 31, ns (ring_hold) | at least 2.2 | 3.0 | 3.0 | 3.0 | 2.3 | 2.6 |
-| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 409 | 512 | 564 | 453 | 367 |
+| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 436 | 549 | 615 | 476 | 392 |
 
 ring_hold sweeps 2.0 to 3.0 ns, so 3.0 means the whole sweep was held. The predicted count
 misses because the first lap widens a pulse by more the longer it is, which is open
 (see doc/failures.rst). Sixteen mismatch samples at tt (`make sigma`, code 16) give alpha
-from 10.3 to 30.4 ps with a sigma of 6.4 ps a lap. The last CI run took 21 minutes of
-wall time and 138 CPU minutes on 8 cores.
+from 10.3 to 30.4 ps with a sigma of 6.4 ps a lap. The last CI run took 22 minutes of
+wall time and 147 CPU minutes on 8 cores. The 2 ns conversion at ss_1p08V_70C took 615 CPU s
+there and 520 s on a quieter machine, so it sits at the plan's 600 s.
 
 ## Use
 
