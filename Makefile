@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/netlist/%.spice,$(SCHEMATICS))
 CORNER ?= tt_1p20V_27C
 
-.PHONY: all setup netlist convert signoff test sigma blocks
+.PHONY: all setup netlist convert signoff test sigma blocks half-step element-sigma
 all: setup netlist cosim cells
 
 include mk/logic.mk
@@ -45,8 +45,17 @@ test: all rtl-test
 sigma: all
 	signoff sim signoff/tdc.toml ring_alpha --corner tt_1p20V_27C --samples 16
 
-# Block decks that no row of the specification uses, at every corner
-BLOCK_BENCHES := header_droop header_leak header_wake dac_codes dac_wake dac_noise ring_alpha
+# Spread of one element's shrink over 300 mismatch samples at code 16, typical corner;
+# sigma of shrink_times_root32_ps is the sigma of alpha that 32 elements give
+element-sigma: all
+	signoff sim signoff/tdc.toml element_sigma --corner tt_1p20V_27C --samples 300 -j 2 --out $(BUILD)/signoff/element_sigma
+
+# Convert at tt with half the maximum step, to show what the step costs in N
+half-step: all
+	signoff sim signoff/tdc.toml convert_half_step --corner tt_1p20V_27C
+
+# Decks that no row of the specification uses, at every corner
+BLOCK_BENCHES := header_droop header_leak header_wake dac_codes dac_wake dac_noise dither
 blocks: all
 	signoff sim signoff/tdc.toml $(BLOCK_BENCHES) \
 	  --corner tt_1p20V_27C,ss_1p08V_0C,ss_1p08V_70C,ff_1p32V_0C,ff_1p32V_70C --out $(BUILD)/signoff/blocks

@@ -19,23 +19,27 @@ sys.path.insert(0, str(ROOT / "tools"))
 import tdc_measure as measure  # noqa: E402
 
 # The source starts a pulse no sooner than 20 ns after arm has risen (at 3 ns).
+# The short runs only feed the trim and start sooner.
 PULSE_NS = 23.5
+SHORT_PULSE_NS = 4.0
 WIDTHS_NS = {"2ns": 2.0, "1ns": 1.0, "0p2ns": 0.2}
+DITHER_LEVEL = 4
 
 # The counter's dac_bridge drives its outputs to 1.2 V whatever the supply.
 COUNTER_HIGH = 1.2
 
 # Pins of tdc_macro in order. A pin is wired to the bench node of its own name.
-MACRO_PORTS = "VDD VSS pulse iref trim4 trim3 trim2 trim1 trim0 pd arm run lap busy taken vdd_sw".split()
+MACRO_PORTS = "VDD VSS pulse iref trim4 trim3 trim2 trim1 trim0 pd arm run dth3 dth2 dth1 dth0 lap busy taken vdd_sw".split()
 
 # Saved vectors by role
 PROBES = {"lap": "v(lap)", "busy": "v(busy)", "taken": "v(taken)",
-          "loop": "v(xdut.loop)", "vbias": "v(xdut.vbias)", "vdd_sw": "v(vdd_sw)"}
+          "loop": "v(xdut.loop)", "vbias": "v(xdut.vbias)", "vdd_sw": "v(vdd_sw)", "supply": "i(vsupply)"}
 
 
 def static_inputs(code):
-    """Levels held through a conversion: powered up, trim bits of the code."""
-    return {"pd": 0} | {f"trim{bit}": (code >> bit) & 1 for bit in range(5)}
+    """Levels held through a conversion: powered up, trim bits of the code, dither at level 4."""
+    return ({"pd": 0} | {f"trim{bit}": (code >> bit) & 1 for bit in range(5)}
+            | {f"dth{bit}": (DITHER_LEVEL >> bit) & 1 for bit in range(4)})
 
 
 
@@ -61,6 +65,8 @@ class Run:
     short: bool
     stop_ns: float
     busy_after_ns: float = 0.0
+    run_out: bool = False
+    pulse_ns: float = PULSE_NS
     cpu_s: float = math.nan
     folder: Path = None
 
@@ -85,7 +91,7 @@ def stimulus(setup, run):
     # d_cosim passes no edge at time zero, so the clear is a pulse after the start.
     lines += logic_source("clear", "clear_n", [(0, 1), (1.5, 0), (2.5, 1)], vdd)
     lines += logic_source("arm", "arm", [(0, 0), (3, 1)], vdd)
-    lines += logic_source("pulse", "pulse", [(0, 0), (PULSE_NS, 1), (PULSE_NS + run.width_ns, 0)], vdd, "50")
+    lines += logic_source("pulse", "pulse", [(0, 0), (run.pulse_ns, 1), (run.pulse_ns + run.width_ns, 0)], vdd, "50")
     for name, level in static_inputs(run.code).items():
         lines += logic_source(name, name, [(0, level)], vdd)
     lines += ["", "* reference: 10 uA sink with its 1 Mohm and 5 pF", "iiref iref 0 10u", "rref iref 0 1meg", "cref iref 0 5p"]
@@ -100,7 +106,9 @@ def device():
 def control(setup, run):
     bits = [f"v(q{bit})" for bit in range(7, -1, -1)]
     saved = list(PROBES.values())
-    if run.short:
+    if run.run_out:
+        stop = "* runs to the end"
+    elif run.short:
         # Stop when the counter reaches 6, after the last fit lap has gone past.
         stop = f"stop when v(q2) > {COUNTER_HIGH / 2:g} when v(q1) > {COUNTER_HIGH / 2:g}"
     else:
@@ -201,7 +209,7 @@ class Result:
 def result(setup, run):
     raw = measure.read_wrdata(run.folder / "waves.txt", list(PROBES.values()))
     waves = {role: raw[name] for role, name in PROBES.items()} | {"time": raw["time"]}
-    start = (PULSE_NS - 1) * 1e-9
+    start = (run.pulse_ns - 1) * 1e-9
     settled = {role: waves[role][0] for role in ("loop", "lap", "busy", "taken")}
     if any(level > 0.1 * setup.vdd for level in settled.values()):
         raise measure.MeasureError(f"{run.folder}: the operating point is not idle: {settled}")
@@ -230,10 +238,44 @@ def result(setup, run):
 
 # Bench
 
-def short_runs(setup, code):
-    runs = [Run(f"code{code:02d}_{name}", code, WIDTHS_NS[name], short=True, stop_ns=PULSE_NS + 60) for name in ("2ns", "1ns")]
-    simulate(setup, runs)
-    return runs
+def short_run(setup, code, name):
+    run = Run(f"code{code:02d}_{name}", code, WIDTHS_NS[name], short=True, stop_ns=SHORT_PULSE_NS + 60,
+              pulse_ns=SHORT_PULSE_NS)
+    simulate(setup, [run])
+    return run
+
+
+def bench_setup(name, jobs, step_ps):
+    environment = os.environ
+    setup = Setup(Path(environment["SIGNOFF_DIR"]) / name, Path(environment["SIGNOFF_HEADER"]),
+                  Path(environment["SIGNOFF_NETLIST"]), float(environment["SIGNOFF_VDD"]), jobs, step_ps)
+    setup.folder.mkdir(parents=True, exist_ok=True)
+    counter_model(setup)
+    return setup
+
+
+def trim(setup):
+    """Trim search on short 2 ns runs, then the 1 ns run at the chosen code for the fit.
+
+    Returns the code, alpha and entry offset of the fit, the loop delay and the search's CPU seconds."""
+    tried, cpu_trim = {}, 0.0
+
+    def alpha_ps(code):
+        nonlocal cpu_trim
+        run = short_run(setup, code, "2ns")
+        cpu_trim += run.cpu_s
+        tried[code] = result(setup, run)
+        alpha = measure.lap_slope(tried[code].widths)[0]
+        print(f"code {code}: alpha {alpha * 1e12:.3f} ps (2 ns), {run.cpu_s:.0f} CPU s", file=sys.stderr, flush=True)
+        return alpha * 1e12
+
+    code, _ = measure.search_code(alpha_ps)
+    second = short_run(setup, code, "1ns")
+    cpu_trim += second.cpu_s
+    alpha, entry = measure.shrink_fit({2e-9: tried[code].widths, 1e-9: result(setup, second).widths})
+    delay = measure.loop_delay(tried[code].leading)
+    print(f"trim search: codes {sorted(tried)}; entry offset {entry * 1e12:.1f} ps")
+    return code, alpha, entry, delay, cpu_trim
 
 
 def main():
@@ -241,29 +283,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
     parser.add_argument("--step-ps", type=float, default=10.0, help="maximum transient step of every run")
     options = parser.parse_args()
-    environment = os.environ
-    setup = Setup(Path(environment["SIGNOFF_DIR"]) / "convert", Path(environment["SIGNOFF_HEADER"]),
-                  Path(environment["SIGNOFF_NETLIST"]), float(environment["SIGNOFF_VDD"]), options.jobs,
-                  options.step_ps)
-    setup.folder.mkdir(parents=True, exist_ok=True)
-    counter_model(setup)
-
-    # Trim search on short runs
-    fits, cpu_trim = {}, 0.0
-
-    def alpha_ps(code):
-        nonlocal cpu_trim
-        runs = short_runs(setup, code)
-        cpu_trim += sum(run.cpu_s for run in runs)
-        measured = {run.width_ns * 1e-9: result(setup, run) for run in runs}
-        alpha, entry = measure.shrink_fit({width: found.widths for width, found in measured.items()})
-        fits[code] = (alpha, entry, measure.loop_delay(measured[2e-9].leading))
-        print(f"code {code}: alpha {alpha * 1e12:.3f} ps, entry {entry * 1e12:.1f} ps, "
-              f"{sum(run.cpu_s for run in runs):.0f} CPU s", file=sys.stderr, flush=True)
-        return alpha * 1e12
-
-    code, _ = measure.search_code(alpha_ps)
-    alpha, entry, delay = fits[code]
+    setup = bench_setup("convert", options.jobs, options.step_ps)
+    code, alpha, entry, delay, cpu_trim = trim(setup)
 
     # Whole-macro conversions; the 0.2 ns one also gives T_off
     runs = {name: Run(f"macro_{name}", code, width, short=False, busy_after_ns=PULSE_NS + 1.5 * delay * 1e9,
@@ -301,7 +322,6 @@ def main():
         "cpu_s_2ns": runs["2ns"].cpu_s, "cpu_s_1ns": runs["1ns"].cpu_s, "cpu_s_0p2ns": runs["0p2ns"].cpu_s,
         "cpu_s_trim": cpu_trim,
     }
-    print(f"trim search: codes {sorted(fits)}; entry offset {entry * 1e12:.1f} ps")
     reason = measure.rejection(model["2ns"], alpha * 1e12, counts["0p2ns"])
     print(f"trim not accepted: {reason}" if reason else "trim accepted")
     print("\n".join(measure.figure_lines(figures)))

@@ -20,7 +20,7 @@ ciref iref 0 5p
 
 * ring on vdd_sw through a current probe
 vring vdd_sw ring_supply 0
-xring pulse arm run vbias loop taken ring_supply 0 tdc_ring
+xring pulse arm run dth3 dth2 dth1 dth0 vbias loop taken ring_supply 0 tdc_ring
 
 * extra bench load that makes up the design load, stepped with the injection
 * The ring's current falls about as vdd_sw cubed, so the second pass sizes the
@@ -34,6 +34,13 @@ varm arm_source 0 pwl(0 0 2n 0 2.05n {vdd})
 rarm arm_source arm 50
 vpulse pulse_source 0 pwl(0 0 5n 0 5.05n {vdd} 7n {vdd} 7.05n 0)
 rpulse pulse_source pulse 50
+
+* dither at level 4, as in a conversion
+vdth dth_source 0 {vdd}
+rdth2 dth_source dth2 1k
+rdth3 dth3 0 1k
+rdth1 dth1 0 1k
+rdth0 dth0 0 1k
 
 .save v(vdd) v(vdd_sw) v(loop) i(vring)
 

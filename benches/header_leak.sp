@@ -21,10 +21,14 @@ xdac_diode vbias vbias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=
 
 * idle ring on vdd_sw through a current probe
 vring vdd_sw ring_supply 0
-xring pulse arm run vbias loop taken ring_supply 0 tdc_ring
+xring pulse arm run dth3 dth2 dth1 dth0 vbias loop taken ring_supply 0 tdc_ring
 rpulse pulse 0 50
 rarm arm 0 50
 rrun run 0 50
+rdth3 dth3 0 50
+rdth2 dth2 0 50
+rdth1 dth1 0 50
+rdth0 dth0 0 50
 
 .save v(vdd_sw) v(vdd_bias) v(vbias) v(iref) i(vdd) i(vpd) i(vring)
 

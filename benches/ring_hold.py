@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
 import tdc_measure as measure  # noqa: E402
 
-PULSE_START = 8e-9
+PULSE_START = 3e-9
 
 
 def held(time, loop, level, width):
@@ -26,9 +26,10 @@ def held(time, loop, level, width):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     level = float(os.environ["SIGNOFF_VDD"]) / 2
+    # The deck stops its sweep at the first width that locks the loop.
     files = sorted(folder.glob("hold_*.txt"))
-    if len(files) != 8:
-        raise measure.MeasureError(f"{folder}: expected 8 hold runs, found {len(files)}")
+    if not files:
+        raise measure.MeasureError(f"{folder}: no hold runs")
     results = {}
     for path in files:
         width = float(re.fullmatch(r"hold_([\d.]+)\.txt", path.name)[1]) * 1e-9

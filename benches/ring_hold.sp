@@ -5,20 +5,66 @@ ring hold: widest pulse that the closed ring carries for a full lap as one pulse
 
 * Code 31 gives the shortest loop and the least shrink, so the width held there
 * bounds the width held at any trimmed code.
-.param code=31 width=2.0
+.param code=31 level=4 width=2.0
+* Two laps of the widest pulse at code 31, and the last loop delay as the window in
+* which a locked loop never goes low, from the supply (loop delay at code 31 about
+* 2.5 ns at 1.32 V, 3.5 ns at 1.2 V and 5 ns at 1.08 V).
+.param delay={vdd < 1.14 ? 5.2n : (vdd > 1.26 ? 2.8n : 3.7n)}
+.csparam tend={3n + 3n + 2.2*delay}
+.csparam tlast={3n + 3n + 1.2*delay}
+.csparam half={vdd/2}
 .include benches/macro_fixture.spice
-vpulse pulse_source 0 pwl(0 0 8n 0 8.05n {vdd} '8n+width*1n' {vdd} '8.05n+width*1n' 0)
+vpulse pulse_source 0 pwl(0 0 3n 0 3.05n {vdd} '3n+width*1n' {vdd} '3.05n+width*1n' 0)
 rpulse pulse_source pulse 50
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xdut.loop) v(busy)
-foreach w 2.0 2.1 2.2 2.3 2.4 2.6 2.8 3.0
+set overrange_locked = -1
+set overrange_busy_high = -1
+
+* The sweep stops at the first width that locks the loop high, because every
+* wider one locks too. The 2.6 ns run is also the over-range case, in which a
+* locked loop must leave busy high.
+foreach w 2.0 2.2 2.3 2.4 2.6 3.0
   alterparam width = $w
   reset
-  tran 10p 24n 0 10p
+  tran 10p $&tend 0 10p
   wrdata hold_{$w}.txt v(xdut.loop) v(busy)
+  meas tran lowest min v(xdut.loop) from=$&tlast to=$&tend
+  meas tran busy_end find v(busy) at=$&tend
+  if $w = 2.6
+    set overrange_locked = 0
+    set overrange_busy_high = 0
+    if lowest > half
+      set overrange_locked = 1
+    end
+    if busy_end > half
+      set overrange_busy_high = 1
+    end
+  end
+  if lowest > half
+    break
+  end
 end
+
+if $overrange_locked < 0
+  alterparam width = 2.6
+  reset
+  tran 10p $&tend 0 10p
+  meas tran lowest min v(xdut.loop) from=$&tlast to=$&tend
+  meas tran busy_end find v(busy) at=$&tend
+  set overrange_locked = 0
+  set overrange_busy_high = 0
+  if lowest > half
+    set overrange_locked = 1
+  end
+  if busy_end > half
+    set overrange_busy_high = 1
+  end
+end
+echo "overrange_locked = $overrange_locked"
+echo "overrange_busy_high = $overrange_busy_high"
 .endc
 .end

@@ -103,6 +103,28 @@ T_off cannot hold a width-dependent entry, and the fix (a decoupling time consta
 from the pulse widths, or a supply that has drooped before the pulse enters) is not
 chosen yet.
 
+Dither steps that grew with the level, and a dither that cut short pulses
+-------------------------------------------------------------------------
+
+The dither delays the leading edge of the admitted pulse only: the stretched pulse
+(admit_late) and a copy delayed by dth units of switched load (admit_dly) meet in a NAND,
+so the pulse starts when the later one rises and ends when admit_late falls. Three first
+cuts failed on the dither deck's widths at the gate output (schematic, 5 ps step).
+
+- Unit capacitors drawn as fingers of one device per bit gave steps from 3.9 to 6.1 ps,
+  because the source junction per unit differed between a one-finger and an eight-finger
+  switch. Each bit is now 1, 2, 4 or 8 equal units, each its own switch and capacitor.
+- With admit_dly only 15 to 25 ps behind admit_late, the NAND followed both inputs, and the
+  steps grew from 0.3 to 2.3 ps at tt and went backwards at ff_1p32V_0C. A buffer after the
+  loaded node now gives admit_dly a sharp edge well after admit_late.
+- Driving the delay from admit_b, which is low only for the width of the input, left the
+  loaded node short of its swing for a 0.2 ns pulse at ss_1p08V_70C. The gate then added
+  114 ps to a 0.2 ns pulse and 286 ps to a 2 ns one, which would put the 0.2 ns count
+  several counts off the two-point line. The delay now starts from admit_late, which is
+  high for the stretched width, through a strong pull-down, a weak long pull-up that holds
+  admit_dly high until long after admit_late has fallen, and PMOS switches on the falling
+  node.
+
 Trim range off centre
 ---------------------
 

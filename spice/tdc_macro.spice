@@ -1,8 +1,8 @@
 * tdc_macro: header, bias DAC, ring and lap detector
-.subckt tdc_macro VDD VSS pulse iref trim4 trim3 trim2 trim1 trim0 pd arm run lap busy taken vdd_sw
+.subckt tdc_macro VDD VSS pulse iref trim4 trim3 trim2 trim1 trim0 pd arm run dth3 dth2 dth1 dth0 lap busy taken vdd_sw
 xheader pd iref vbias VDD vdd_sw vdd_bias VSS tdc_header
 xdac iref trim4 trim3 trim2 trim1 trim0 vbias vdd_bias VSS tdc_bias_dac
-xring pulse arm run vbias loop taken vdd_sw_ring VSS tdc_ring
+xring pulse arm run dth3 dth2 dth1 dth0 vbias loop taken vdd_sw_ring VSS tdc_ring
 xdetect loop_tap lap busy vdd_sw VSS tdc_lap_detect
 
 * Wire load estimates

@@ -1,6 +1,6 @@
 * tdc_ring: injection gate and 32 pulse-shrinking elements in one loop
-.subckt tdc_ring pulse arm run vbias loop taken vdd vss
-xinject pulse arm run loop stage0 taken vdd vss tdc_inject
+.subckt tdc_ring pulse arm run dth3 dth2 dth1 dth0 vbias loop taken vdd vss
+xinject pulse arm run loop stage0 taken vdd vss dth3 dth2 dth1 dth0 tdc_inject
 xstage1 stage0 vbias stage1 vdd vss tdc_shrink_cell
 xstage2 stage1 vbias stage2 vdd vss tdc_shrink_cell
 xstage3 stage2 vbias stage3 vdd vss tdc_shrink_cell

@@ -220,6 +220,19 @@ class Trim(unittest.TestCase):
             best = min(range(32), key=lambda code: abs(alphas[code] - 21.5))
             self.assertEqual(self.search(alphas), best)
 
+    def test_few_runs_on_the_ring_curve(self):
+        # alpha from 83 ps at code 0 to 1 ps at code 31, as the ring gives at tt
+        for scale in (0.6, 1.0, 1.6):
+            alphas = [scale * 83 * math.exp(-0.143 * code) for code in range(32)]
+            calls = []
+            code, _ = measure.search_code(lambda code: calls.append(code) or alphas[code])
+            self.assertEqual(code, min(range(32), key=lambda each: abs(alphas[each] - 21.5)))
+            self.assertLessEqual(len(calls), 4)
+
+    def test_rising_alpha_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.search_code(lambda code: 10 + code)
+
     def test_out_of_reach(self):
         self.assertEqual(self.search(self.table(top=40, bottom=25)), 31)
         self.assertEqual(self.search(self.table(top=20, bottom=10)), 0)
@@ -266,3 +279,66 @@ class Bench(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TrimSteps(unittest.TestCase):
+    def test_known_steps(self):
+        # N from 60 to 122 in steps of 2: the largest judged step is 74 to 76 (2/74)
+        alpha = [2000 / count for count in range(60, 124, 2)]
+        largest, near = measure.trim_steps(alpha)
+        self.assertAlmostEqual(largest, 2 / 74 * 100)
+        # 21.5 ps is N = 93.02, between N = 92 and 94
+        self.assertAlmostEqual(near, 2 / 92 * 100)
+
+    def test_largest_step_in_either_order(self):
+        alpha = [2000 / count for count in (80, 90, 92, 100, 101)]
+        forward, _ = measure.trim_steps(alpha)
+        backward, _ = measure.trim_steps(alpha[::-1])
+        self.assertAlmostEqual(forward, 10 / 80 * 100)
+        self.assertAlmostEqual(backward, forward)
+
+    def test_steps_outside_the_window_are_not_judged(self):
+        # 20 to 60 is far outside; 60 to 76 reaches into the window and counts
+        largest, _ = measure.trim_steps([2000 / count for count in (20, 60, 76, 78)])
+        self.assertAlmostEqual(largest, 16 / 60 * 100)
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_steps([2000 / count for count in (20, 30, 40)])
+
+    def test_target_not_bracketed(self):
+        _, near = measure.trim_steps([2000 / count for count in (100, 104, 108)])
+        self.assertIsNone(near)
+
+    def test_bad_alpha(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_steps([25.0, 0.0, 20.0])
+
+    def test_alpha_slope(self):
+        # alpha = 100.7 ps - 100 ps/V * vbias; nearest 21.5 ps is 21.7 ps at 0.79 V
+        bias = 0.70 + 0.01 * np.arange(15)
+        alpha = 100.7 - 100 * bias
+        slope, log_slope, code = measure.alpha_slope(alpha, bias)
+        self.assertEqual(code, 9)
+        self.assertAlmostEqual(slope, -100)
+        self.assertAlmostEqual(log_slope, -100 / 21.7)
+        with self.assertRaises(measure.MeasureError):
+            measure.alpha_slope([22.0, 21.0, 20.0], [0.8, 0.8, 0.8])
+
+    def test_code_table(self):
+        rows = [(code, 30.0 - code, 0.7) for code in (1, 0, 2)]
+        self.assertEqual(measure.code_table(rows, codes=3)[2], (28.0, 0.7))
+        with self.assertRaises(measure.MeasureError):
+            measure.code_table(rows[:2], codes=3)
+        with self.assertRaises(measure.MeasureError):
+            measure.code_table(rows + [(1, 29.0, 0.7)], codes=3)
+
+    def test_read_rows(self):
+        rows = measure.read_rows(CASES / "trim_rows.log", "trim_row", 4)
+        self.assertEqual(rows[1], (1.0, 80.5, 0.68, 4.1))
+        with self.assertRaises(measure.MeasureError):
+            measure.read_rows(CASES / "trim_rows.log", "trim_row", 3)
+        with self.assertRaises(measure.MeasureError):
+            measure.read_rows(CASES / "trim_rows_garbled.log", "trim_row", 4)
+        with self.assertRaises(measure.MeasureError):
+            measure.read_rows(CASES / "waves_short.txt", "trim_row", 4)
+        with self.assertRaises(measure.MeasureError):
+            measure.read_rows(CASES / "no_such_file.log", "trim_row", 4)

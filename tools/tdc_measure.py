@@ -10,6 +10,8 @@ TARGET_ALPHA_PS = 21.5
 ACCEPTED_ALPHA_PS = (17.6, 24.2)
 ACCEPTED_N_2NS = (83, 97)
 FIT_LAPS = (3, 5)
+TREF_PS = 2000.0
+STEP_WINDOW = (75, 125)
 
 
 class MeasureError(ValueError):
@@ -57,6 +59,28 @@ def read_print(path):
             except ValueError:
                 raise MeasureError(f"{path}: '{line.strip()}' holds no number") from None
     return found
+
+
+def read_rows(path, tag, columns):
+    """Rows of numbers from log lines that start with tag, as a list of tuples of the given length."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0] != tag:
+            continue
+        try:
+            row = tuple(float(field) for field in fields[1:])
+        except ValueError:
+            raise MeasureError(f"{path}: '{line.strip()}' holds no numbers") from None
+        if len(row) != columns or not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}: '{line.strip()}' does not hold {columns} finite numbers")
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path}: no '{tag}' lines")
+    return rows
 
 
 # Edges
@@ -196,29 +220,50 @@ def lsb_ps(n_2ns, n_1ns):
 
 # Trim
 
-def search_code(alpha_of, target=TARGET_ALPHA_PS, codes=32):
+def search_code(alpha_of, target=TARGET_ALPHA_PS, codes=32, start=16, slope=-0.1, limit=8):
     """The code whose alpha is nearest the target, for alpha falling as the code rises.
 
-    Bisection finds the first code at or below the target in log2(codes) steps, and that code
-    or its lower neighbour is chosen, so alpha_of runs at most log2(codes) + 2 times."""
+    Each next code comes from ln(alpha) on a line: between the two known codes that bracket
+    the target once there are such, else through the last two codes (or the given slope per
+    code from the first). It stays strictly inside the bracket, so the search ends once two
+    adjacent codes bracket the target or an end of the range is reached, in about three runs."""
     known = {}
 
     def alpha(code):
         if code not in known:
+            if len(known) == limit:
+                raise MeasureError(f"the trim search took {limit} runs without bracketing {target} ps")
             known[code] = alpha_of(code)
-            if not math.isfinite(known[code]):
+            if not (math.isfinite(known[code]) and known[code] > 0):
                 raise MeasureError(f"alpha at code {code} is {known[code]}")
         return known[code]
 
-    low, high = 0, codes - 1
-    while low < high:
-        middle = (low + high) // 2
-        if alpha(middle) <= target:
-            high = middle
+    code = start
+    while True:
+        alpha(code)
+        above = [known_code for known_code, value in known.items() if value >= target]
+        below = [known_code for known_code, value in known.items() if value < target]
+        low, high = (max(above) if above else None), (min(below) if below else None)
+        if high == 0 or low == codes - 1 or (low is not None and high is not None and high - low == 1):
+            break
+        if low is not None and high is not None:
+            first, second = low, high
+        elif len(known) > 1:
+            first, second = sorted(known, key=lambda known_code: abs(known_code - code))[:2]
         else:
-            low = middle + 1
-    candidates = [code for code in (low - 1, low) if code >= 0]
-    return min(candidates, key=lambda code: (abs(alpha(code) - target), code)), known
+            first = second = code
+        if first == second:
+            step = slope
+        else:
+            step = (math.log(known[second]) - math.log(known[first])) / (second - first)
+        guess = code if step >= 0 else round(first + (math.log(target) - math.log(known[first])) / step)
+        floor = low + 1 if low is not None else 0
+        ceiling = high - 1 if high is not None else codes - 1
+        code = min(max(guess, floor), ceiling)
+        if code in known:
+            raise MeasureError(f"alpha does not fall with the code: {sorted(known.items())}")
+    candidates = [value for value in (low, high) if value is not None]
+    return min(candidates, key=lambda candidate: (abs(known[candidate] - target), candidate)), known
 
 
 def rejection(model_n_2ns, alpha, short_count):
@@ -234,6 +279,55 @@ def rejection(model_n_2ns, alpha, short_count):
 
 
 # Report
+
+# Trim steps
+
+def code_table(rows, codes=32):
+    """{code: rest of row} from rows that start with the code; every code exactly once."""
+    table = {}
+    for row in rows:
+        code = int(round(row[0]))
+        if code != row[0] or not 0 <= code < codes or code in table:
+            raise MeasureError(f"code {row[0]:g} is not a new code from 0 to {codes - 1}")
+        table[code] = row[1:]
+    if len(table) != codes:
+        raise MeasureError(f"{codes - len(table)} of {codes} codes are missing")
+    return table
+
+
+def trim_steps(alpha_ps, tref_ps=TREF_PS, window=STEP_WINDOW, target=TARGET_ALPHA_PS):
+    """Steps of N = tref/alpha between adjacent codes, in percent of the smaller N.
+
+    Returns the largest step over the steps with either N inside the window, and the step
+    between the two codes whose alpha brackets the target (None if none does)."""
+    alpha = np.asarray(alpha_ps, float)
+    if not np.all(alpha > 0):
+        raise MeasureError("alpha is not positive at every code")
+    count = tref_ps / alpha
+    inside = (count >= window[0]) & (count <= window[1])
+    steps = np.abs(np.diff(count)) / np.minimum(count[:-1], count[1:]) * 100
+    judged = inside[:-1] | inside[1:]
+    if not judged.any():
+        raise MeasureError(f"no code gives N from {window[0]} to {window[1]}")
+    near = None
+    for code in range(len(alpha) - 1):
+        if min(alpha[code], alpha[code + 1]) <= target <= max(alpha[code], alpha[code + 1]):
+            near = float(steps[code])
+            break
+    return float(steps[judged].max()), near
+
+
+def alpha_slope(alpha_ps, vbias, target=TARGET_ALPHA_PS):
+    """At the code nearest the target: d(alpha)/d(vbias) in ps/V and d(ln alpha)/d(vbias) in 1/V,
+    from the codes either side (one side at either end of the range), and that code."""
+    alpha, bias = np.asarray(alpha_ps, float), np.asarray(vbias, float)
+    code = int(np.argmin(np.abs(alpha - target)))
+    low, high = max(code - 1, 0), min(code + 1, len(alpha) - 1)
+    if bias[high] == bias[low]:
+        raise MeasureError(f"vbias does not move between codes {low} and {high}")
+    slope = (alpha[high] - alpha[low]) / (bias[high] - bias[low])
+    return float(slope), float(slope / alpha[code]), code
+
 
 def run_bench(name, main):
     """Runs a bench's main and turns a measurement error into a message and exit status 1."""

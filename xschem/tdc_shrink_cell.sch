@@ -59,7 +59,7 @@ C {lab_pin.sym} 600 100 0 1 {name=p51 lab=tail_b}
 C {lab_pin.sym} 560 130 0 0 {name=p52 lab=vdd}
 C {lab_pin.sym} 600 160 0 1 {name=p53 lab=vss}
 C {lab_pin.sym} 600 130 0 1 {name=p54 lab=vss}
-T {P 4u, N 2.5u: the edges' Vt and beta mismatch sets sigma of alpha, 4.4 ps a lap at tt} 40 -215 0 0 0.2 0.2 {}
+T {P 4u, N 2.5u: the edges' Vt and beta mismatch set sigma of alpha, 5.7 ps a lap at tt (element_sigma, 300 samples)} 40 -215 0 0 0.2 0.2 {}
 T {tail 40u/0.13u: starved part 20 to 66 ps a lap for vbias 0.88 to 0.70 V at tt} 40 200 0 0 0.2 0.2 {}
 T {short tail: its own mismatch lands on a 1 to 2 ps starved part only} 40 225 0 0 0.2 0.2 {}
 T {tail 22u against 40u: built-in stretch near -20 ps a lap with vbias at vdd} 520 200 0 0 0.2 0.2 {}

@@ -1,0 +1,39 @@
+#!/usr/bin/env python3
+"""Trim steps and the slope of alpha against vbias, from the trim_step rows of alpha at every code."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import tdc_measure as measure  # noqa: E402
+
+
+def main():
+    rows = measure.read_rows(Path(os.environ["SIGNOFF_DIR"]) / "run.log", "trim_row", 4)
+    table = measure.code_table(rows)
+    codes = sorted(table)
+    alpha = [table[code][0] for code in codes]
+    vbias = [table[code][1] for code in codes]
+    delay = [table[code][2] for code in codes]
+
+    largest, near = measure.trim_steps(alpha)
+    slope, log_slope, nearest = measure.alpha_slope(alpha, vbias)
+    figures = {
+        "step_pct": largest,
+        "alpha_code0_ps": alpha[0], "alpha_code31_ps": alpha[-1],
+        "alpha_falls": int(all(later < earlier for earlier, later in zip(alpha, alpha[1:]))),
+        "nearest_code": nearest, "nearest_alpha_ps": alpha[nearest], "nearest_vbias": vbias[nearest],
+        "nearest_loop_delay_ns": delay[nearest],
+        "dalpha_ps_per_mv": slope / 1000, "dlnalpha_per_v": log_slope,
+    }
+    if near is None:
+        print(f"note: no two adjacent codes bracket {measure.TARGET_ALPHA_PS} ps", file=sys.stderr)
+    else:
+        figures["step_near_target_pct"] = near
+    print("\n".join(measure.figure_lines(figures)))
+
+
+if __name__ == "__main__":
+    measure.run_bench("trim_step", main)
