@@ -54,8 +54,9 @@ element-sigma: all
 half-step: all
 	signoff sim signoff/tdc.toml convert_half_step --corner tt_1p20V_27C
 
-# Decks that no row of the specification uses, at every corner
-BLOCK_BENCHES := header_droop header_leak header_wake dac_codes dac_wake dac_noise dither
+# Decks that no row of the specification uses, at every corner: the header and DAC
+# blocks, the dither levels and the admission cases
+BLOCK_BENCHES := header_droop header_leak header_wake dac_codes dac_wake dac_noise dither admission
 blocks: all
 	signoff sim signoff/tdc.toml $(BLOCK_BENCHES) \
 	  --corner tt_1p20V_27C,ss_1p08V_0C,ss_1p08V_70C,ff_1p32V_0C,ff_1p32V_70C --out $(BUILD)/signoff/blocks

@@ -269,7 +269,10 @@ def trim(setup):
         print(f"code {code}: alpha {alpha * 1e12:.3f} ps (2 ns), {run.cpu_s:.0f} CPU s", file=sys.stderr, flush=True)
         return alpha * 1e12
 
-    code, _ = measure.search_code(alpha_ps)
+    # The search starts from the code that trimmed the schematic at this supply, which
+    # saves runs at the slow and fast corners; it converges from any start.
+    start = 9 if setup.vdd < 1.14 else 19 if setup.vdd > 1.26 else 16
+    code, _ = measure.search_code(alpha_ps, start=start)
     second = short_run(setup, code, "1ns")
     cpu_trim += second.cpu_s
     alpha, entry = measure.shrink_fit({2e-9: tried[code].widths, 1e-9: result(setup, second).widths})

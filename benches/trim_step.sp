@@ -7,7 +7,7 @@ trim step: alpha of the ring at all 32 codes, laps 1 and 2 of a 1 ns pulse
 .csparam half={vdd/2}
 * Two laps at code 0, the slowest loop, from the supply (loop delay at code 0
 * about 4 ns at 1.2 V).
-.param delay={vdd < 1.14 ? 6.5n : (vdd > 1.26 ? 3.5n : 4.1n)}
+.param delay={vdd < 1.14 ? 6.1n : (vdd > 1.26 ? 3.5n : 4.1n)}
 .csparam stop={2.5n + 2.1*delay + 1.5n}
 .include benches/macro_fixture.spice
 vpulse pulse_source 0 pwl(0 0 2.5n 0 2.55n {vdd} 3.5n {vdd} 3.55n 0)

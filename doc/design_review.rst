@@ -7,10 +7,11 @@ case, how serious it was, what the design does about it, and the run that shows 
 Where that run belongs to a block or bench that is not built yet, the last column says
 so, and the item is on the pending list (signoff/pending).
 
-Since the review, the injection gate stretches every admitted pulse by a fixed 0.14 to
-0.29 ns, because the ring drops pulses narrower than about 0.23 ns. This changes what
-T_off holds (its 120 ps budget now refers to the input width), and design failures
-describes the change. It has not yet been read against the plan by a second reader.
+Since the review, the injection gate stretches every admitted pulse by a fixed amount,
+because the ring drops pulses narrower than about 0.23 ns, and then shortens it by the
+dither level. This changes what T_off holds (its 120 ps budget now refers to the input
+width), and design failures describes both changes. Neither has been read against the
+plan by a second reader yet.
 
 .. list-table::
    :header-rows: 1
@@ -29,49 +30,54 @@ describes the change. It has not yet been read against the plan by a second read
      - Edge devices at L 0.22 um as two separately drawn fingers, a built-in stretch
        so that the trim works on a large starved part, and a trim reach set from corners
        plus 4 sigma (see R18).
-     - ``make sigma`` (16 samples of the macro at tt, code 16): sigma 6.4 ps a lap. The
-       300-sample element target and the spread bench are not built yet.
+     - ``make sigma`` (16 samples of the macro at tt, code 16): sigma 6.4 ps a lap.
+       ``make element-sigma`` (300 samples of one element at tt, code 16): sigma of the
+       element's shrink 1.00 ps, so 5.7 ps a lap for 32 elements. The spread bench is not
+       built yet.
    * - R2
      - A header small enough to leak 12 nA drops the supply of the ring by 60 to 95 mV,
        so block runs and the macro disagree and "vdd_sw within 1%" never holds.
      - serious
      - One long-channel switch sized on a droop deck and a leakage deck (R21); the model's
        short runs include the header; ready is judged on vdd_sw settling to its own level.
-     - header_droop at ss_1p08V_70C, header_leak at ff_1p32V_70C, convert's min_vdd_sw.
-       The wake and sleep rows are not built yet.
+     - header_droop at ss_1p08V_70C, header_leak at ff_1p32V_70C, convert's min_vdd_sw,
+       and the wake and sleep benches of the macro.
    * - R3
      - With the reference sink still drawing in power-down, the iref pin falls below VSS
        and a junction carries about 10 uA.
      - serious
      - The reference is off while pd is high, and the header clamps the iref pin to VSS.
-     - header_leak prints the iref pin voltage. The sleep bench with each pin's current
-       is not built yet.
+     - sleep prints every pin's current and the iref pin's voltage at ff_1p32V_70C.
    * - R4
      - Without a pulse both reads give 0 and no error, which moves a corrected 2 ns result
        by 6.7 LSB.
      - serious
      - taken and busy outputs, time-outs, run dropped after each conversion, repeats,
        a range check on SN minus SN'.
-     - The taken output exists in the injection gate. The sequencer and its bench are
-       not built yet.
+     - The admission deck runs a pulse after the reads with arm still high and shows that
+       it does not enter. The sequencer and its bench are not built yet.
    * - R5
      - An over-range pulse at ff_1p32V_0C leaves too short a gap, the ring locks high and
        2.5 ns reads as 0.12 ns.
      - minor
      - busy stays high on a stuck-high loop node; the sequencer saturates with err.
-     - The ring_hold case with a 2.6 ns pulse and the sequencer are not built yet.
+     - ring_hold runs a 2.6 ns pulse at every corner and prints whether the loop locked
+       and whether busy stayed high. The sequencer is not built yet.
    * - R6
      - A weak-inversion vbias and 0.08 ps edges put the random error over 0.5 LSB.
      - serious
      - vbias in strong inversion (0.67 to 0.88 V at tt) with d(ln alpha)/d(vbias) of
        about 13 /V; the budget is restated at ss in R19.
-     - The dalpha deck and the model are not built yet.
+     - trim_step prints d(alpha)/d(vbias) and d(ln alpha)/d(vbias) at the code nearest
+       the target at every corner, from the codes either side. The model is not built yet.
    * - R7
      - The energy plan left out the cost of jitter and of bias over the conversion window.
      - serious
      - Loop delay at most 6 ns at ss, bias at most 20 uA, energy counted to the end of
        the conversion slot.
-     - convert prints loop_delay_ns. The energy bench is not built yet.
+     - convert prints loop_delay_ns; energy integrates every supply from arm to the end of
+       the slot (busy low plus 80 ns for the synchroniser and the two reads) at tt, and
+       adds a kit-cell counter clocked as many laps.
    * - R8
      - The benches as planned take 415 to 515 CPU minutes.
      - serious
@@ -83,7 +89,8 @@ describes the change. It has not yet been read against the plan by a second read
      - serious
      - alpha and T_off come from short runs of the same ring netlist as the macro, at the
        same step and tolerances.
-     - convert's model_error_pct (schematic). The extracted ring is not drawn yet.
+     - convert's model_error_pct (schematic). ``make half-step`` reruns convert at tt
+       with a 5 ps step. The extracted ring is not drawn yet.
    * - R10
      - Aiming at N = 100 ignores T_off and can leave alpha under 17 ps.
      - serious
@@ -101,24 +108,27 @@ describes the change. It has not yet been read against the plan by a second read
      - vbias settling has no margin against 1 us.
      - minor
      - Filter time constant at most 95 ns at wcs, 0.8 us for vbias.
-     - dac_wake at ss_1p08V_0C (settles in 0.67 us at code 15). The wake row is not built
-       yet.
+     - dac_wake at ss_1p08V_0C (settles in 0.67 us at code 15), and the wake bench of
+       the macro at every corner.
    * - R13
      - arm rising in the middle of a pulse admits its remainder as a valid conversion.
      - serious
      - The injection gate opens only after pulse was seen low with arm high.
-     - The admission deck is not built yet.
+     - The admission deck raises arm in the middle of a 1 ns pulse at every corner.
    * - R14
      - arm and taken had no agreed reset.
      - serious
      - arm is a level held until the reads are done, and arm low clears taken.
-     - The admission deck and the sequencer's bench are not built yet.
+     - The admission deck runs two conversions with the sequencer's arm, run and clear_n
+       and prints how long taken takes to fall after arm. The sequencer's bench is not
+       built yet.
    * - R15
      - Ring droop on the DAC's supply moves vbias during a conversion.
      - serious
      - The DAC runs from its own header branch vdd_bias.
      - convert prints vbias_excursion_uv and the predicted counts beside the
-       transistors'.
+       transistors'. The excursion is still 250 to 480 uV against 100 uV (open, see design
+       failures), and the model's dependence on time since injection is not built yet.
    * - R16
      - A repeated conversion puts the pulse source out of step.
      - serious
@@ -128,7 +138,9 @@ describes the change. It has not yet been read against the plan by a second read
      - Each corner tests one quantization phase, and there was no hardware for a dither.
      - serious
      - dth[3:0] on the injection gate, references at levels 0 to 7 and 1 to 8, Tin at 4.
-     - The dither and its deck are not built yet.
+     - The dither deck prints each level's offset, the step and the mean of the
+       references' levels against level 4 at every corner. The model's sweep of T_off and
+       alpha is not built yet.
    * - R18
      - sigma of alpha at 3 ps costs about three times the energy limit.
      - serious
@@ -136,7 +148,8 @@ describes the change. It has not yet been read against the plan by a second read
        20 to 70 ps. sigma of alpha is 6.4 ps a lap at tt, above the 4.4 ps that the budget
        allows there, and alpha spans 1.1 to 83 ps over the codes at tt, which reaches
        +3.2 and -9.7 sigma from the 21.5 ps target, so the DAC range must be re-centred.
-     - ``make sigma`` at tt. The spread bench is not built yet.
+     - ``make sigma`` and ``make element-sigma`` at tt; trim_step prints alpha at codes 0
+       and 31 at every corner. The spread bench is not built yet.
    * - R19
      - The jitter budget was priced at tt but binds at ss.
      - serious
@@ -158,5 +171,6 @@ describes the change. It has not yet been read against the plan by a second read
      - A dither step that follows only the starved part of alpha falls to alpha/19 on a
        +4 sigma chip.
      - moderate
-     - The step is a plain gate delay of about alpha/7 at tt.
-     - The dither deck is not built yet.
+     - The step is the delay of dth units of switched load on a plain gate, about alpha/7
+       at tt.
+     - The dither deck prints s_over_alpha at every corner.

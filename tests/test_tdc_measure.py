@@ -229,6 +229,13 @@ class Trim(unittest.TestCase):
             self.assertEqual(code, min(range(32), key=lambda each: abs(alphas[each] - 21.5)))
             self.assertLessEqual(len(calls), 4)
 
+    def test_any_start(self):
+        alphas = [83 * math.exp(-0.143 * code) for code in range(32)]
+        best = min(range(32), key=lambda each: abs(alphas[each] - 21.5))
+        for start in (0, 9, 19, 31):
+            code, _ = measure.search_code(lambda code: alphas[code], start=start)
+            self.assertEqual(code, best)
+
     def test_rising_alpha_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.search_code(lambda code: 10 + code)
@@ -308,9 +315,17 @@ class TrimSteps(unittest.TestCase):
         _, near = measure.trim_steps([2000 / count for count in (100, 104, 108)])
         self.assertIsNone(near)
 
+    def test_stretching_codes(self):
+        # codes past the one that stops shrinking are outside the window and not judged
+        largest, near = measure.trim_steps([2000 / 90, 2000 / 100, 2000 / 400, 0.0, -3.0])
+        self.assertAlmostEqual(largest, 300.0)
+        self.assertAlmostEqual(near, 10 / 90 * 100)
+        largest, _ = measure.trim_steps([2000 / 90, 2000 / 100, -1.0])
+        self.assertEqual(largest, math.inf)
+
     def test_bad_alpha(self):
         with self.assertRaises(measure.MeasureError):
-            measure.trim_steps([25.0, 0.0, 20.0])
+            measure.trim_steps([25.0, math.nan, 20.0])
 
     def test_alpha_slope(self):
         # alpha = 100.7 ps - 100 ps/V * vbias; nearest 21.5 ps is 21.7 ps at 0.79 V

@@ -298,14 +298,19 @@ def code_table(rows, codes=32):
 def trim_steps(alpha_ps, tref_ps=TREF_PS, window=STEP_WINDOW, target=TARGET_ALPHA_PS):
     """Steps of N = tref/alpha between adjacent codes, in percent of the smaller N.
 
-    Returns the largest step over the steps with either N inside the window, and the step
-    between the two codes whose alpha brackets the target (None if none does)."""
+    Returns the largest step over the steps with either N inside the window (infinite where
+    such a step reaches a code that does not shrink), and the step between the two codes
+    whose alpha brackets the target (None if none does)."""
     alpha = np.asarray(alpha_ps, float)
-    if not np.all(alpha > 0):
-        raise MeasureError("alpha is not positive at every code")
-    count = tref_ps / alpha
+    if not np.all(np.isfinite(alpha)):
+        raise MeasureError("alpha is not a number at every code")
+    # A code whose ring stretches (alpha at or below zero) never empties it, so its N is
+    # infinite and outside the window.
+    with np.errstate(divide="ignore"):
+        count = np.where(alpha > 0, tref_ps / np.where(alpha > 0, alpha, 1.0), np.inf)
     inside = (count >= window[0]) & (count <= window[1])
-    steps = np.abs(np.diff(count)) / np.minimum(count[:-1], count[1:]) * 100
+    with np.errstate(invalid="ignore"):
+        steps = np.abs(np.diff(count)) / np.minimum(count[:-1], count[1:]) * 100
     judged = inside[:-1] | inside[1:]
     if not judged.any():
         raise MeasureError(f"no code gives N from {window[0]} to {window[1]}")
