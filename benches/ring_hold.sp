@@ -7,11 +7,11 @@ ring hold: widest pulse that the closed ring carries for a full lap as one pulse
 * bounds the width held at any trimmed code.
 .param code=31 level=4 width=2.0
 * Two laps of the widest pulse at code 31, and the last loop delay as the window in
-* which a locked loop never goes low, from the supply (loop delay at code 31 about
-* 2.5 ns at 1.32 V, 3.5 ns at 1.2 V and 5 ns at 1.08 V).
-.param delay={vdd < 1.14 ? 5.2n : (vdd > 1.26 ? 2.8n : 3.7n)}
-.csparam tend={3n + 3n + 2.2*delay}
-.csparam tlast={3n + 3n + 1.2*delay}
+* which a locked loop never goes low, from the supply (loop delay at code 31 of 2.9 to
+* 3.2 ns at 1.32 V, 3.9 ns at 1.2 V and 5.4 to 5.7 ns at 1.08 V in trim_step).
+.param delay={vdd < 1.14 ? 5.9n : (vdd > 1.26 ? 3.4n : 4.1n)}
+.csparam tend={3n + 4n + 2.1*delay}
+.csparam tlast={3n + 4n + 1.1*delay}
 .csparam half={vdd/2}
 .include benches/macro_fixture.spice
 vpulse pulse_source 0 pwl(0 0 3n 0 3.05n {vdd} '3n+width*1n' {vdd} '3.05n+width*1n' 0)

@@ -55,9 +55,10 @@ xcounter lap clear_n q0 q1 q2 q3 q4 q5 q6 q7 vdd_sw 0 lap_counter_cells
 
 .save v(VDD) v(vdd_sw) v(xdut.vbias) v(xdut.loop) v(busy)
 
-* Nothing in the ring is timed here, only settling over microseconds, so the step may grow to 1 ns.
+* Nothing in the ring is timed here, only settling over microseconds, so the step may grow
+* to 0.25 ns. With 1 ns the run stopped on a too small step at tt as the ring woke up.
 .control
-tran 100p 3u 0 1n
+tran 100p 3u 0 0.25n
 let release = 50.025n
 let supply = -1
 meas tran supply find v(VDD) at=3u

@@ -135,6 +135,18 @@ above nominal cannot be trimmed to 21.5 ps, while the low side reaches 9.7 sigma
 current range and base are to be moved up and the steps near the target (about 9% a code)
 checked on the trim_step bench. This is open.
 
+Trim steps too coarse at the slow corner
+----------------------------------------
+
+trim_step (alpha of the ring at every code, laps 1 and 2 of a 1 ns pulse) gives steps in N of
+at most 11.8% at tt and 8.7% at ff_1p32V_0C, but 19.9% at ss_1p08V_70C between codes 10 and
+11 and 16.2% across the 21.5 ps target (development runs, schematic), against the 15% that
+the specification allows. d(ln alpha)/d(vbias) is 20.7 /V there against 14.9 /V at tt, so one
+DAC step of 0.18 uA moves alpha by 16 to 20%. At ss the ring also stretches from code 18 up
+(alpha -16 ps at code 31), so a third of the range is wasted. A finer step over a range
+re-centred on the target (the open trim range above) is the fix. This is open, on its first
+attempt.
+
 vbias moves during a conversion
 -------------------------------
 
@@ -159,3 +171,13 @@ model, and ngspice lowers the case of sim_args. A clone in a folder with capital
 name ran every conversion without a counter and the bench failed ("Unable to open input
 file"). The bench now copies the image beside its runs and names it by a lower-case
 relative path.
+
+The lap detector can start from a metastable operating point
+------------------------------------------------------------
+
+In a deck that starts from the operating point with the macro powered, the detector's
+one-shot can sit half-way (0.59 V on its internal node at tt) and fire one lap within the
+first 2 ns. The wake bench sees the same spurious lap, and busy high for 18 to 28 ns, when pd
+is released. No conversion is affected, because the counter is cleared before every
+conversion and arm comes later, but a deck must hold clear_n low and wait for busy to fall
+before it arms (the admission deck arms at 40 ns).
