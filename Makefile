@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/netlist/%.spice,$(SCHEMATICS))
 CORNER ?= tt_1p20V_27C
 
-.PHONY: all setup netlist convert signoff test sigma blocks half-step element-sigma
+.PHONY: all setup netlist convert signoff test sigma blocks block-decks half-step element-sigma
 all: setup netlist cosim cells
 
 include mk/logic.mk
@@ -54,9 +54,15 @@ element-sigma: all
 half-step: all
 	signoff sim signoff/tdc.toml convert_half_step --corner tt_1p20V_27C
 
-# Decks that no row of the specification uses, at every corner: the header and DAC
-# blocks, the dither levels and the admission cases
-BLOCK_BENCHES := header_droop header_leak header_wake dac_codes dac_wake dac_noise dither admission
+CORNERS := tt_1p20V_27C,ss_1p08V_0C,ss_1p08V_70C,ff_1p32V_0C,ff_1p32V_70C
+
+# Decks that no row of the specification uses, at every corner: the dither levels and
+# the admission cases (in CI)
+BLOCK_BENCHES := dither admission
 blocks: all
-	signoff sim signoff/tdc.toml $(BLOCK_BENCHES) \
-	  --corner tt_1p20V_27C,ss_1p08V_0C,ss_1p08V_70C,ff_1p32V_0C,ff_1p32V_70C --out $(BUILD)/signoff/blocks
+	signoff sim signoff/tdc.toml $(BLOCK_BENCHES) --corner $(CORNERS) --out $(BUILD)/signoff/blocks
+
+# The header and DAC alone at every corner, outside CI; wake and sleep judge the macro
+BLOCK_DECKS := header_droop header_leak header_wake dac_codes dac_wake dac_noise
+block-decks: all
+	signoff sim signoff/tdc.toml $(BLOCK_DECKS) --corner $(CORNERS) --out $(BUILD)/signoff/block_decks

@@ -62,7 +62,8 @@ plan by a second reader yet.
      - minor
      - busy stays high on a stuck-high loop node; the sequencer saturates with err.
      - ring_hold runs a 2.6 ns pulse at every corner and prints whether the loop locked
-       and whether busy stayed high. The sequencer is not built yet.
+       and whether busy stayed high: it locks at ff_1p32V_0C, and busy stays high there
+       and everywhere else. The sequencer is not built yet.
    * - R6
      - A weak-inversion vbias and 0.08 ps edges put the random error over 0.5 LSB.
      - serious
@@ -77,7 +78,8 @@ plan by a second reader yet.
        the conversion slot.
      - convert prints loop_delay_ns; energy integrates every supply from arm to the end of
        the slot (busy low plus 80 ns for the synchroniser and the two reads) at tt, and
-       adds a kit-cell counter clocked as many laps.
+       adds a kit-cell counter clocked as many laps: 318.9 pJ, of which the counter is
+       24.0 pJ against the 10 pJ planned.
    * - R8
      - The benches as planned take 415 to 515 CPU minutes.
      - serious
@@ -90,7 +92,8 @@ plan by a second reader yet.
      - alpha and T_off come from short runs of the same ring netlist as the macro, at the
        same step and tolerances.
      - convert's model_error_pct (schematic). ``make half-step`` reruns convert at tt
-       with a 5 ps step. The extracted ring is not drawn yet.
+       with a 5 ps step: N for 2 ns moves from 96 to 94 (2.1%, over the 1% aim, listed).
+       The extracted ring is not drawn yet.
    * - R10
      - Aiming at N = 100 ignores T_off and can leave alpha under 17 ps.
      - serious
@@ -114,14 +117,15 @@ plan by a second reader yet.
      - arm rising in the middle of a pulse admits its remainder as a valid conversion.
      - serious
      - The injection gate opens only after pulse was seen low with arm high.
-     - The admission deck raises arm in the middle of a 1 ns pulse at every corner.
+     - The admission deck raises arm in the middle of a 1 ns pulse at every corner: no
+       lap, taken stays low, and the next 0.2 ns pulse is counted (4 to 7 laps).
    * - R14
      - arm and taken had no agreed reset.
      - serious
      - arm is a level held until the reads are done, and arm low clears taken.
      - The admission deck runs two conversions with the sequencer's arm, run and clear_n
-       and prints how long taken takes to fall after arm. The sequencer's bench is not
-       built yet.
+       at every corner: taken falls 0.13 to 0.30 ns after arm, and the second conversion
+       counts 10 to 12 with both reads equal. The sequencer's bench is not built yet.
    * - R15
      - Ring droop on the DAC's supply moves vbias during a conversion.
      - serious
@@ -139,8 +143,9 @@ plan by a second reader yet.
      - serious
      - dth[3:0] on the injection gate, references at levels 0 to 7 and 1 to 8, Tin at 4.
      - The dither deck prints each level's offset, the step and the mean of the
-       references' levels against level 4 at every corner. The model's sweep of T_off and
-       alpha is not built yet.
+       references' levels against level 4 at every corner. tt and ff are inside the plan's
+       window (mean within 0.015 LSB of level 4); the slow corners are not (listed). The
+       model's sweep of T_off and alpha is not built yet.
    * - R18
      - sigma of alpha at 3 ps costs about three times the energy limit.
      - serious
@@ -173,4 +178,5 @@ plan by a second reader yet.
      - moderate
      - The step is the delay of dth units of switched load on a plain gate, about alpha/7
        at tt.
-     - The dither deck prints s_over_alpha at every corner.
+     - The dither deck prints s_over_alpha at every corner: 0.14 at tt, 0.09 to 0.10 at
+       ff, 0.19 and 0.26 at ss, where alpha/4.5 is exceeded (listed).

@@ -125,6 +125,26 @@ cuts failed on the dither deck's widths at the gate output (schematic, 5 ps step
   admit_dly high until long after admit_late has fallen, and PMOS switches on the falling
   node.
 
+The dither misses its window at the slow corners
+------------------------------------------------
+
+The dither deck (one-lap widths at levels 0 to 8, 10 ps step, each corner's trimmed code)
+gives a step of 3.0 ps at tt (alpha/7.0) and 2.1 to 2.2 ps at ff (alpha/11 to alpha/10),
+with the references' mean within 0.015 LSB of level 4. At ss_1p08V_70C the step is 5.4 ps
+(alpha/3.9, against alpha/4.5 at most) and at ss_1p08V_0C one step is negative, and the
+mean there is 0.068 to 0.089 LSB off level 4 (0.05 allowed). The widths at the gate output
+at a 5 ps step were monotonic at ss in a development run, so part of the spread is the
+one-lap measurement at 10 ps. A smaller unit at ss (the step follows the plain gate, which
+is 1.6 times slower there) and a finer step in the deck are the next changes. This is open.
+
+The count moves with the maximum step
+-------------------------------------
+
+convert at tt with a 5 ps step counts 94, 46 and 6 against 96, 46 and 6 at 10 ps, so N for
+2 ns moves by 2.1%, against the 1% that the plan asks of the step. The model's short runs
+share the step, so the offset is common to model and transistors, but it is twice the aim.
+This is open.
+
 Trim range off centre
 ---------------------
 

@@ -153,7 +153,7 @@ C {lab_pin.sym} 1500 390 0 0 {name=ls18 lab=vss}
 C {capa.sym} 1580 360 0 0 {name=C5 m=1 value=1f}
 C {lab_pin.sym} 1580 330 0 0 {name=ls19 lab=admit_late_b}
 C {lab_pin.sym} 1580 390 0 0 {name=ls20 lab=vss}
-T {admission stretch: the admitted pulse leaves about 0.23 ns wider at tt (0.29 ss, 0.14 ff)} 1060 180 0 0 0.25 0.25 {}
+T {admission stretch: two skewed stages widen the admitted pulse, less the dither delay (T_off 33 to 101 ps, convert)} 1060 180 0 0 0.25 0.25 {}
 T {so that a 0.2 ns input still starts well above the 0.23 ns at which the ring drops a pulse} 1060 205 0 0 0.25 0.25 {}
 T {strong fast leading edges, weak long devices on the trailing edges} 1060 230 0 0 0.25 0.25 {}
 T {after admit_b, because closed drops enable soon after pulse falls} 1060 255 0 0 0.25 0.25 {}
