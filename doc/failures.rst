@@ -201,3 +201,27 @@ first 2 ns. The wake bench sees the same spurious lap, and busy high for 18 to 2
 is released. No conversion is affected, because the counter is cleared before every
 conversion and arm comes later, but a deck must hold clear_n low and wait for busy to fall
 before it arms (the admission deck arms at 40 ns).
+
+Bench failures met while the benches were brought up
+----------------------------------------------------
+
+- wake stopped at tt on "timestep too small" (node pd, 20 ns after the release, as the
+  ring woke) with a 1 ns maximum step. The deck now runs at 0.25 ns.
+- ring_hold judged its window from loop delays of 3.7 and 5.2 ns at code 31, but trim_step
+  measures 3.9 and 5.7 ns there, so the second lap of the widest pulses fell past the end
+  and tt and ss_1p08V_70C reported 2.6 and 2.3 ns where the ring holds 3.0 ns. The window
+  now comes from the measured delays.
+- trim_step's analysis rejected the slow corners, where the ring stretches from code 18
+  up (alpha below zero). Such a code now counts as infinite N, outside the window.
+- energy's kit-cell counter run found no sg13g2_nand3_1, because the netlist that signoff
+  hands a command holds only the cells that the leaf blocks use. The run now includes the
+  kit's standard-cell netlist itself. At the ring's 10 ps step it took 216 s; a 50 ps step
+  moves the counter's energy by 0.5% and takes 96 s.
+- The admission deck as first written ran 12 to 14 CPU minutes a corner, with two lone
+  reference conversions beside the cases. It now runs the cases alone at a 20 ps step
+  (290 to 320 CPU s), and judges a stray pulse by the count, which a 1 ns stray would
+  raise past 20.
+- CI went over its 200 CPU minutes (201.5) with the header and DAC decks in make blocks,
+  and exited 1 because its log printer failed on decks without a post log. Those decks now
+  run in make block-decks outside CI (191.5 CPU minutes), and the printer reads a post log
+  only where there is one.
