@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim steps and the slope of alpha against vbias, from the trim_step rows of alpha at every code."""
+"""Trim steps and the slope of alpha against vbias, from the trim_step rows of the codes that the deck ran."""
 
 import os
 import sys
@@ -16,17 +16,17 @@ def main():
     codes = sorted(table)
     alpha = [table[code][0] for code in codes]
     vbias = [table[code][1] for code in codes]
-    delay = [table[code][2] for code in codes]
 
-    largest, near = measure.trim_steps(alpha)
-    slope, log_slope, nearest = measure.alpha_slope(alpha, vbias)
+    largest, near = measure.trim_steps(alpha, codes)
+    slope, log_slope, nearest = measure.alpha_slope(alpha, vbias, codes)
     figures = {
         "step_pct": largest,
-        "alpha_code0_ps": alpha[0], "alpha_code31_ps": alpha[-1],
+        "alpha_code0_ps": table[0][0], "alpha_code31_ps": table[31][0],
         "alpha_falls": int(all(later < earlier for earlier, later in zip(alpha, alpha[1:]))),
-        "nearest_code": nearest, "nearest_alpha_ps": alpha[nearest], "nearest_vbias": vbias[nearest],
-        "nearest_loop_delay_ns": delay[nearest],
+        "nearest_code": nearest, "nearest_alpha_ps": table[nearest][0], "nearest_vbias": table[nearest][1],
+        "nearest_loop_delay_ns": table[nearest][2],
         "dalpha_ps_per_mv": slope / 1000, "dlnalpha_per_v": log_slope,
+        "codes_run": len(codes),
     }
     if near is None:
         print(f"note: no two adjacent codes bracket {measure.TARGET_ALPHA_PS} ps", file=sys.stderr)

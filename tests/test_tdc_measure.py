@@ -346,6 +346,75 @@ class TrimSteps(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.code_table(rows + [(1, 29.0, 0.7)], codes=3)
 
+    def test_subset_known_step(self):
+        # codes 0 and 31 with the walk 10 to 16: N 70 | 80 90 95 110 120 | 130
+        codes = [0, 10, 11, 12, 13, 14, 15, 16, 31]
+        alpha = [2000 / count for count in (20, 70, 80, 90, 95, 110, 120, 130, 1000)]
+        largest, near = measure.trim_steps(alpha, codes)
+        self.assertAlmostEqual(largest, 15 / 95 * 100)
+        # 21.5 ps is N = 93.02, between codes 12 and 13
+        self.assertAlmostEqual(near, 5 / 90 * 100)
+
+    def test_subset_edge_not_bracketed(self):
+        # the walk stopped at code 13, whose N of 120 is still inside the window
+        codes = [0, 10, 11, 12, 13, 31]
+        alpha = [2000 / count for count in (20, 70, 80, 100, 120, 1000)]
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_steps(alpha, codes)
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_steps(alpha[1:], codes[1:])
+        # a window code at the end of the range needs only its inner neighbour
+        largest, _ = measure.trim_steps([2000 / count for count in (20, 70, 80, 100)], [0, 1, 2, 3])
+        self.assertAlmostEqual(largest, 25.0)
+
+    def test_subset_unequal_steps_in_either_order(self):
+        # the largest step at the high edge of the window, then at the low edge
+        codes = [0, 5, 6, 7, 8, 9, 10, 31]
+        for counts, expected in (((70, 80, 92, 100, 101, 126), 25 / 101), ((70, 85, 95, 100, 110, 126), 15 / 70)):
+            falling = [2000 / count for count in (20, *counts, 1000)]
+            rising = [2000 / count for count in (1000, *counts[::-1], 20)]
+            forward, _ = measure.trim_steps(falling, codes)
+            backward, _ = measure.trim_steps(rising, codes)
+            self.assertAlmostEqual(forward, expected * 100)
+            self.assertAlmostEqual(backward, forward)
+
+    def test_subset_stretching_code(self):
+        codes = [0, 15, 16, 17, 18, 31]
+        largest, near = measure.trim_steps([80.0, 2000 / 70, 2000 / 90, 2000 / 100, -2.0, -16.0], codes)
+        self.assertEqual(largest, math.inf)
+        self.assertAlmostEqual(near, 10 / 90 * 100)
+
+    def test_subset_codes_given_twice(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_steps([25.0, 22.0, 20.0], [0, 1, 1])
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_steps([25.0, 22.0, 20.0], [0, 1])
+
+    def test_subset_alpha_slope(self):
+        codes = [0, 14, 15, 16, 17, 31]
+        alpha = [84.0, 25.0, 23.0, 21.0, 19.0, 1.5]
+        bias = [0.67, 0.80, 0.81, 0.82, 0.83, 0.88]
+        slope, log_slope, code = measure.alpha_slope(alpha, bias, codes)
+        self.assertEqual(code, 16)
+        self.assertAlmostEqual(slope, -4.0 / 0.02)
+        self.assertAlmostEqual(log_slope, -200 / 21.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.alpha_slope(alpha[:4] + alpha[5:], bias[:4] + bias[5:], codes[:4] + codes[5:])
+
+    def test_code_table_subset(self):
+        rows = [(code, 84.0 - 3 * code, 0.7 + 0.01 * code, 4.0) for code in (0, 31, 16, 15, 17, 14)]
+        table = measure.code_table(rows)
+        self.assertEqual(sorted(table), [0, 14, 15, 16, 17, 31])
+        self.assertEqual(table[17], (33.0, 0.87, 4.0))
+        # end codes missing, a gap in the walk, no walk at all
+        for codes in ((31, 14, 15), (0, 14, 15), (0, 31, 14, 16), (0, 31)):
+            with self.assertRaises(measure.MeasureError):
+                measure.code_table([(code, 20.0, 0.8, 4.0) for code in codes])
+        # garbled, out of range and repeated codes
+        for bad in (15.5, 32, -1, 16):
+            with self.assertRaises(measure.MeasureError):
+                measure.code_table(rows + [(bad, 20.0, 0.8, 4.0)])
+
     def test_read_rows(self):
         rows = measure.read_rows(CASES / "trim_rows.log", "trim_row", 4)
         self.assertEqual(rows[1], (1.0, 80.5, 0.68, 4.1))

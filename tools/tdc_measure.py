@@ -283,25 +283,44 @@ def rejection(model_n_2ns, alpha, short_count):
 # Trim steps
 
 def code_table(rows, codes=32):
-    """{code: rest of row} from rows that start with the code; every code exactly once."""
+    """{code: rest of row} from rows that start with the code.
+
+    Each code may appear once. Codes 0 and codes - 1 must be there, and the codes between them
+    must form one unbroken run."""
     table = {}
     for row in rows:
         code = int(round(row[0]))
         if code != row[0] or not 0 <= code < codes or code in table:
             raise MeasureError(f"code {row[0]:g} is not a new code from 0 to {codes - 1}")
         table[code] = row[1:]
-    if len(table) != codes:
-        raise MeasureError(f"{codes - len(table)} of {codes} codes are missing")
+    if 0 not in table or codes - 1 not in table:
+        raise MeasureError(f"codes 0 and {codes - 1} were not both run")
+    walked = sorted(set(table) - {0, codes - 1})
+    if not walked or walked[-1] - walked[0] != len(walked) - 1:
+        raise MeasureError(f"the codes between the ends are not one unbroken run: {walked}")
     return table
 
 
-def trim_steps(alpha_ps, tref_ps=TREF_PS, window=STEP_WINDOW, target=TARGET_ALPHA_PS):
-    """Steps of N = tref/alpha between adjacent codes, in percent of the smaller N.
-
-    Returns the largest step over the steps with either N inside the window (infinite where
-    such a step reaches a code that does not shrink), and the step between the two codes
-    whose alpha brackets the target (None if none does)."""
+def code_order(alpha_ps, codes, *others):
+    """Code numbers and the given per-code arrays, sorted by code. All codes when codes is None."""
     alpha = np.asarray(alpha_ps, float)
+    codes = np.arange(alpha.size) if codes is None else np.asarray(codes)
+    others = [np.asarray(other, float) for other in others]
+    if any(array.shape != alpha.shape for array in [codes, *others]) or np.unique(codes).size != codes.size:
+        raise MeasureError(f"codes {list(codes)} do not name each alpha once")
+    order = np.argsort(codes)
+    return [codes[order], alpha[order], *(other[order] for other in others)]
+
+
+def trim_steps(alpha_ps, codes=None, tref_ps=TREF_PS, window=STEP_WINDOW, target=TARGET_ALPHA_PS):
+    """Steps of N = tref/alpha between adjacent codes that were both run, in percent of the smaller N.
+
+    codes gives the code of each alpha (0 up when None). Returns the largest step over the
+    steps with either N inside the window (infinite where such a step reaches a code that does
+    not shrink), and the step between the two codes whose alpha brackets the target (None if
+    none does). Every code with N inside the window needs both neighbours run, except past the
+    lowest and highest code given."""
+    codes, alpha = code_order(alpha_ps, codes)
     if not np.all(np.isfinite(alpha)):
         raise MeasureError("alpha is not a number at every code")
     # A code whose ring stretches (alpha at or below zero) never empties it, so its N is
@@ -309,29 +328,40 @@ def trim_steps(alpha_ps, tref_ps=TREF_PS, window=STEP_WINDOW, target=TARGET_ALPH
     with np.errstate(divide="ignore"):
         count = np.where(alpha > 0, tref_ps / np.where(alpha > 0, alpha, 1.0), np.inf)
     inside = (count >= window[0]) & (count <= window[1])
+    run = set(codes.tolist())
+    for code in codes[inside].tolist():
+        for neighbour in (code - 1, code + 1):
+            if codes[0] <= neighbour <= codes[-1] and neighbour not in run:
+                raise MeasureError(f"N at code {code} is inside {window[0]} to {window[1]} but code {neighbour} was not run")
+    adjacent = np.diff(codes) == 1
     with np.errstate(invalid="ignore"):
         steps = np.abs(np.diff(count)) / np.minimum(count[:-1], count[1:]) * 100
-    judged = inside[:-1] | inside[1:]
+    judged = (inside[:-1] | inside[1:]) & adjacent
     if not judged.any():
         raise MeasureError(f"no code gives N from {window[0]} to {window[1]}")
     near = None
-    for code in range(len(alpha) - 1):
-        if min(alpha[code], alpha[code + 1]) <= target <= max(alpha[code], alpha[code + 1]):
-            near = float(steps[code])
+    for index in np.nonzero(adjacent)[0]:
+        if min(alpha[index], alpha[index + 1]) <= target <= max(alpha[index], alpha[index + 1]):
+            near = float(steps[index])
             break
     return float(steps[judged].max()), near
 
 
-def alpha_slope(alpha_ps, vbias, target=TARGET_ALPHA_PS):
+def alpha_slope(alpha_ps, vbias, codes=None, target=TARGET_ALPHA_PS):
     """At the code nearest the target: d(alpha)/d(vbias) in ps/V and d(ln alpha)/d(vbias) in 1/V,
-    from the codes either side (one side at either end of the range), and that code."""
-    alpha, bias = np.asarray(alpha_ps, float), np.asarray(vbias, float)
-    code = int(np.argmin(np.abs(alpha - target)))
-    low, high = max(code - 1, 0), min(code + 1, len(alpha) - 1)
+    from the codes either side (one side at either end of the range), and that code.
+
+    codes gives the code of each alpha (0 up when None), and both neighbours must have been run."""
+    codes, alpha, bias = code_order(alpha_ps, codes, vbias)
+    index = int(np.argmin(np.abs(alpha - target)))
+    code = int(codes[index])
+    low, high = max(index - 1, 0), min(index + 1, len(codes) - 1)
+    if codes[low] < code - 1 or codes[high] > code + 1:
+        raise MeasureError(f"a neighbour of code {code} was not run")
     if bias[high] == bias[low]:
-        raise MeasureError(f"vbias does not move between codes {low} and {high}")
+        raise MeasureError(f"vbias does not move between codes {codes[low]} and {codes[high]}")
     slope = (alpha[high] - alpha[low]) / (bias[high] - bias[low])
-    return float(slope), float(slope / alpha[code]), code
+    return float(slope), float(slope / alpha[index]), code
 
 
 def run_bench(name, main):
