@@ -57,11 +57,15 @@ xcounter lap clear_n q0 q1 q2 q3 q4 q5 q6 q7 vdd_sw 0 lap_counter_cells
 
 * Nothing in the ring is timed here, only settling over microseconds, so the step may grow
 * to 0.25 ns. With 1 ns the run stopped on a too small step at tt as the ring woke up.
+* The final levels are read at t_end, 1.95 us after the release, and must have stopped
+* moving over the last 200 ns.
+.csparam t_end=2u t_before=1.8u
+
 .control
-tran 100p 3u 0 0.25n
+tran 100p $&t_end 0 0.25n
 let release = 50.025n
 let supply = -1
-meas tran supply find v(VDD) at=3u
+meas tran supply find v(VDD) at=$&t_end
 
 * power-down start, low and flat up to the release
 let vdd_sw_start = -1
@@ -77,11 +81,11 @@ end
 
 * vdd_sw, last exit from the 0.1 % band around its value at the end
 let vdd_sw_final = -1
-meas tran vdd_sw_final find v(vdd_sw) at=3u
+meas tran vdd_sw_final find v(vdd_sw) at=$&t_end
 let vdd_sw_before = -1
-meas tran vdd_sw_before find v(vdd_sw) at=2.8u
+meas tran vdd_sw_before find v(vdd_sw) at=$&t_before
 let vdd_sw_high = -1
-meas tran vdd_sw_high max v(vdd_sw) from=50n to=3u
+meas tran vdd_sw_high max v(vdd_sw) from=50n to=$&t_end
 let upper = vdd_sw_final * 1.001
 let lower = vdd_sw_final * 0.999
 let t_upper = release
@@ -99,11 +103,11 @@ let t_vdd_sw = max(t_upper, t_lower)
 
 * vbias the same way
 let vbias_final = -1
-meas tran vbias_final find v(xdut.vbias) at=3u
+meas tran vbias_final find v(xdut.vbias) at=$&t_end
 let vbias_before = -1
-meas tran vbias_before find v(xdut.vbias) at=2.8u
+meas tran vbias_before find v(xdut.vbias) at=$&t_before
 let vbias_high = -1
-meas tran vbias_high max v(xdut.vbias) from=50n to=3u
+meas tran vbias_high max v(xdut.vbias) from=50n to=$&t_end
 let upper = vbias_final * 1.001
 let lower = vbias_final * 0.999
 let t_upper = release
@@ -121,9 +125,9 @@ let t_vbias = max(t_upper, t_lower)
 
 * ring idle, with loop and busy low at the end and the last fall of either after the release
 let loop_end = -1
-meas tran loop_end find v(xdut.loop) at=3u
+meas tran loop_end find v(xdut.loop) at=$&t_end
 let busy_end = -1
-meas tran busy_end find v(busy) at=3u
+meas tran busy_end find v(busy) at=$&t_end
 if loop_end < -0.05 or loop_end > 0.1 * supply or busy_end < -0.05 or busy_end > 0.1 * supply
   echo wake: ring not idle at the end
   quit 1
@@ -132,7 +136,7 @@ let half = supply / 2
 let t_idle = release
 foreach node xdut.loop busy
   let peak = -1
-  meas tran peak max v($node) from=50n to=3u
+  meas tran peak max v($node) from=50n to=$&t_end
   if peak > half
     let t_fall = -1
     meas tran t_fall when v($node)=$&half fall=last
@@ -150,6 +154,10 @@ let t_vdd_sw_ns = (t_vdd_sw - release) * 1e9
 let t_idle_ns = (t_idle - release) * 1e9
 let vbias_drift_ppm = (vbias_final - vbias_before) / vbias_final * 1e6
 let vdd_sw_drift_ppm = (vdd_sw_final - vdd_sw_before) / vdd_sw_final * 1e6
+if abs(vbias_drift_ppm) > 100 or abs(vdd_sw_drift_ppm) > 100
+  echo wake: vbias or vdd_sw still moving at the end of the run
+  quit 1
+end
 let vdd_sw_asleep_mv = vdd_sw_asleep * 1000
 let vbias_asleep_mv = vbias_asleep * 1000
 echo t_ready_ns = $&t_ready_ns
