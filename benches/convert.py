@@ -16,7 +16,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
+import lap_map  # noqa: E402
 import tdc_measure as measure  # noqa: E402
+
+SETTINGS = ROOT / "benches/ring_settings.spice"
 
 # The source starts a pulse no sooner than 20 ns after arm has risen (at 3 ns).
 # The short runs only feed the trim and start sooner.
@@ -43,6 +46,14 @@ def static_inputs(code):
 
 
 
+def settings_step_ps():
+    """The maximum step that benches/ring_settings.spice sets, in ps."""
+    found = re.search(r"(?m)^\.csparam\s+max_step\s*=\s*([\d.]+)p\s*$", SETTINGS.read_text())
+    if not found:
+        raise measure.MeasureError(f"{SETTINGS}: no '.csparam max_step=...p' line")
+    return float(found[1])
+
+
 @dataclass
 class Setup:
     folder: Path
@@ -50,7 +61,9 @@ class Setup:
     netlist: Path
     vdd: float
     jobs: int
-    step_ps: float = 10.0
+    step_ps: float
+    # Options after the shared settings, for the settings study alone
+    options: str = ""
 
     @property
     def half(self):
@@ -64,8 +77,11 @@ class Run:
     width_ns: float
     short: bool
     stop_ns: float
+    # A short run that goes on until the pulse has died, for the end of the lap map
+    life: bool = False
     busy_after_ns: float = 0.0
-    run_out: bool = False
+    # Goes on for this long after busy falls (the rest of the conversion slot)
+    slot_after_ns: float = 0.0
     pulse_ns: float = PULSE_NS
     cpu_s: float = math.nan
     folder: Path = None
@@ -106,16 +122,19 @@ def device():
 def control(setup, run):
     bits = [f"v(q{bit})" for bit in range(7, -1, -1)]
     saved = list(PROBES.values())
-    if run.run_out:
-        stop = "* runs to the end"
-    elif run.short:
+    if run.short and not run.life:
         # Stop when the counter reaches 6, after the last fit lap has gone past.
         stop = f"stop when v(q2) > {COUNTER_HIGH / 2:g} when v(q1) > {COUNTER_HIGH / 2:g}"
     else:
         # Busy is low until the first lap comes back, so only a fall after that ends the run.
         stop = f"stop when time > {run.busy_after_ns:.4g}n when v(busy) < {setup.half:g}"
-    return ["", ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved + bits)}", stop,
-            f"tran {setup.step_ps:g}p {run.stop_ns:.4g}n 0 {setup.step_ps:g}p", "let last = length(time) - 1",
+    lines = ["", ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved + bits)}", stop,
+             f"tran {setup.step_ps:g}p {run.stop_ns:.4g}n 0 {setup.step_ps:g}p"]
+    if run.slot_after_ns:
+        # A met stop condition stays set, so it is deleted before the run resumes to the end of the slot.
+        lines += ["let slot_end = time[length(time) - 1] + " + f"{run.slot_after_ns:g}n", "delete all",
+                  "stop when time > $&slot_end", "resume"]
+    return lines + ["let last = length(time) - 1",
             f"print {' '.join(f'{name}[last]' for name in bits + [PROBES['busy']])} > end.txt",
             f"wrdata waves.txt {' '.join(saved)}", ".endc"]
 
@@ -144,6 +163,7 @@ def write_deck(setup, run):
     levels = ["spice/tdc_ring.spice", "spice/tdc_macro.spice"]
     # KLU halves the run time of the ring; the noise decks keep the default solver.
     lines = [f"convert {run.label}, code {run.code}, {run.width_ns:g} ns pulse", f".include {setup.header}", ".option klu",
+             f".include {SETTINGS}", *([f".option {setup.options}"] if setup.options else []),
              f".include {setup.netlist}", *(f".include {ROOT / level}" for level in levels),
              f".include {setup.folder / 'lap_counter_cosim.spice'}", ""]
     lines += stimulus(setup, run) + device()
@@ -220,6 +240,8 @@ def result(setup, run):
         leading, widths = measure.lap_widths(waves["time"], waves["loop"], setup.half, after=start)
     else:
         leading, widths = np.array([]), np.array([])
+    if run.life:
+        measure.idle_time(waves["time"], waves["busy"], setup.half, after=start)
     if run.short:
         return Result(None, leading, widths, waves, laps_seen)
 
@@ -245,64 +267,104 @@ def short_run(setup, code, name):
     return run
 
 
-def bench_setup(name, jobs, step_ps):
+def life_run(setup, code, delay):
+    """The whole life of a 0.2 ns pulse, stopped when busy falls."""
+    width = WIDTHS_NS["0p2ns"]
+    run = Run(f"code{code:02d}_0p2ns_life", code, width, short=True, life=True, pulse_ns=SHORT_PULSE_NS,
+              busy_after_ns=SHORT_PULSE_NS + 1.5 * delay * 1e9, stop_ns=SHORT_PULSE_NS + 25 * delay * 1e9)
+    simulate(setup, [run])
+    return run
+
+
+def bench_setup(name, jobs, step_ps=None, options=""):
     environment = os.environ
     setup = Setup(Path(environment["SIGNOFF_DIR"]) / name, Path(environment["SIGNOFF_HEADER"]),
-                  Path(environment["SIGNOFF_NETLIST"]), float(environment["SIGNOFF_VDD"]), jobs, step_ps)
+                  Path(environment["SIGNOFF_NETLIST"]), float(environment["SIGNOFF_VDD"]), jobs,
+                  step_ps or settings_step_ps(), options)
     setup.folder.mkdir(parents=True, exist_ok=True)
     counter_model(setup)
     return setup
 
 
-def trim(setup):
-    """Trim search on short 2 ns runs, then the 1 ns run at the chosen code for the fit.
+def start_code(vdd):
+    """The code that trimmed the schematic at this supply, where the search starts."""
+    return 9 if vdd < 1.14 else 19 if vdd > 1.26 else 16
 
-    Returns the code, alpha and entry offset of the fit, the loop delay and the search's CPU seconds."""
-    tried, cpu_trim = {}, 0.0
+
+def search(setup):
+    """Trim search on short 2 ns runs. Returns the code, the runs and results by code, and their CPU seconds."""
+    tried, runs = {}, {}
 
     def alpha_ps(code):
-        nonlocal cpu_trim
-        run = short_run(setup, code, "2ns")
-        cpu_trim += run.cpu_s
-        tried[code] = result(setup, run)
+        runs[code] = short_run(setup, code, "2ns")
+        tried[code] = result(setup, runs[code])
         alpha = measure.lap_slope(tried[code].widths)[0]
-        print(f"code {code}: alpha {alpha * 1e12:.3f} ps (2 ns), {run.cpu_s:.0f} CPU s", file=sys.stderr, flush=True)
+        print(f"code {code}: alpha {alpha * 1e12:.3f} ps (2 ns), {runs[code].cpu_s:.0f} CPU s", file=sys.stderr, flush=True)
         return alpha * 1e12
 
-    # The search starts from the code that trimmed the schematic at this supply, which
-    # saves runs at the slow and fast corners; it converges from any start.
-    start = 9 if setup.vdd < 1.14 else 19 if setup.vdd > 1.26 else 16
-    code, _ = measure.search_code(alpha_ps, start=start)
-    second = short_run(setup, code, "1ns")
-    cpu_trim += second.cpu_s
-    alpha, entry = measure.shrink_fit({2e-9: tried[code].widths, 1e-9: result(setup, second).widths})
-    delay = measure.loop_delay(tried[code].leading)
-    print(f"trim search: codes {sorted(tried)}; entry offset {entry * 1e12:.1f} ps")
-    return code, alpha, entry, delay, cpu_trim
+    # Starting from the code that trimmed the schematic at this supply saves runs at the
+    # slow and fast corners; the search converges from any start.
+    code, _ = measure.search_code(alpha_ps, start=start_code(setup.vdd))
+    print(f"trim search: codes {sorted(tried)}")
+    return code, runs, tried, sum(run.cpu_s for run in runs.values())
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
-    parser.add_argument("--step-ps", type=float, default=10.0, help="maximum transient step of every run")
-    options = parser.parse_args()
-    setup = bench_setup("convert", options.jobs, options.step_ps)
-    code, alpha, entry, delay, cpu_trim = trim(setup)
+def short_model(setup, code, widest):
+    """The model's parameters from short runs of the macro at one code: a few laps of 2 ns (given)
+    and 1 ns pulses and the whole life of a 0.2 ns pulse. Returns its figures and the runs' CPU seconds."""
+    delay = measure.loop_delay(widest.leading)
+    middle_run, life = short_run(setup, code, "1ns"), life_run(setup, code, delay)
+    middle, end = result(setup, middle_run), result(setup, life)
+    shorts = {"2ns": widest, "1ns": middle, "0p2ns": end}
+    alpha = measure.lap_slope(widest.widths)[0]
 
-    # Whole-macro conversions; the 0.2 ns one also gives T_off
-    runs = {name: Run(f"macro_{name}", code, width, short=False, busy_after_ns=PULSE_NS + 1.5 * delay * 1e9,
-                      stop_ns=PULSE_NS + (math.ceil(1.25 * width * 1e-9 / alpha) + 10) * delay * 1e9 + 200)
-            for name, width in WIDTHS_NS.items()}
-    simulate(setup, [runs["2ns"], runs["0p2ns"], runs["1ns"]])
+    entries = {name: lap_map.entry_widening(WIDTHS_NS[name] * 1e-9, each.widths) for name, each in shorts.items()}
+    # alpha(W) from the settled laps of the wide pulses; the short pulse's own laps
+    # carry the faster shrink near the end.
+    points = {name: lap_map.shrink_points(each.widths) for name, each in shorts.items()}
+    wide = [points["2ns"], points["1ns"]]
+    laps = {name: lap_map.predicted_laps(shorts[name].widths, end.widths, end.laps_seen, wide) for name in ("2ns", "1ns")}
+    laps["0p2ns"] = float(end.laps_seen)
+    figures = {"alpha_ps": alpha * 1e12, "loop_delay_ns": delay * 1e9,
+               "t_off_ps": measure.offset(alpha, 0.2e-9, end.laps_seen) * 1e12}
+    for name, (width, value) in points.items():
+        figures |= {f"shrink_width_ps_{name}": width * 1e12, f"shrink_ps_{name}": value * 1e12}
+    figures |= {f"entry_ps_{name}": value * 1e12 for name, value in entries.items()}
+    figures["entry_departure_ps"] = lap_map.entry_departure(entries) * 1e12
+    figures |= {f"model_laps_{name}": value for name, value in laps.items()}
+    figures |= {f"model_n_{name}": int(round(value)) for name, value in laps.items()}
+    return figures, middle_run.cpu_s + life.cpu_s
+
+
+def whole_runs(setup, code, alpha, delay, names=tuple(WIDTHS_NS)):
+    """Whole-macro conversions with the counter, the widest first."""
+    runs = {name: Run(f"macro_{name}", code, WIDTHS_NS[name], short=False,
+                      busy_after_ns=PULSE_NS + 1.5 * delay * 1e9,
+                      stop_ns=PULSE_NS + (math.ceil(1.25 * WIDTHS_NS[name] * 1e-9 / alpha) + 10) * delay * 1e9 + 200)
+            for name in names}
+    simulate(setup, list(runs.values()))
     found = {name: result(setup, run) for name, run in runs.items()}
     for name, each in found.items():
         if each.count != each.laps_seen:
             print(f"note: {name} counter read {each.count}, the lap output pulsed {each.laps_seen} times", file=sys.stderr)
+    return runs, found
 
-    t_off = measure.offset(alpha, 0.2e-9, found["0p2ns"].count)
-    model = {name: measure.predicted_count(width * 1e-9, t_off, alpha) for name, width in WIDTHS_NS.items()}
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once")
+    parser.add_argument("--half-step", action="store_true", help="half the maximum step of the shared settings")
+    options = parser.parse_args()
+    setup = bench_setup("convert", options.jobs, settings_step_ps() / 2 if options.half_step else None)
+
+    # Model from short runs alone
+    code, search_runs, tried, cpu_search = search(setup)
+    model, cpu_model = short_model(setup, code, tried[code])
+    alpha, delay = model["alpha_ps"] * 1e-12, model["loop_delay_ns"] * 1e-9
+
+    # Whole-macro conversions, compared with the model
+    runs, found = whole_runs(setup, code, alpha, delay)
     counts = {name: each.count for name, each in found.items()}
-
     widest = found["2ns"]
     time = widest.waves["time"]
     idle = measure.idle_time(time, widest.waves["busy"], setup.half, after=(PULSE_NS - 1) * 1e-9)
@@ -316,16 +378,16 @@ def main():
         "n_2ns": counts["2ns"], "n_1ns": counts["1ns"], "n_0p2ns": counts["0p2ns"],
         "lsb_ps": measure.lsb_ps(counts["2ns"], counts["1ns"]),
         "line_error_counts": measure.line_error(counts["2ns"], counts["1ns"], counts["0p2ns"]),
-        "model_n_2ns": model["2ns"], "model_n_1ns": model["1ns"], "model_n_0p2ns": model["0p2ns"],
-        "model_error_pct": abs(model["2ns"] - counts["2ns"]) / counts["2ns"] * 100,
-        "t_off_ps": t_off * 1e12, "alpha_ps": alpha * 1e12,
-        "loop_delay_ns": measure.loop_delay(widest.leading) * 1e9,
+        **model,
+        "model_error_pct": abs(model["model_laps_2ns"] - counts["2ns"]) / counts["2ns"] * 100,
+        "whole_loop_delay_ns": measure.loop_delay(widest.leading) * 1e9,
         "min_vdd_sw": float(vdd_sw.min()),
         "vbias_excursion_uv": float(vbias.max() - vbias.min()) * 1e6,
         "cpu_s_2ns": runs["2ns"].cpu_s, "cpu_s_1ns": runs["1ns"].cpu_s, "cpu_s_0p2ns": runs["0p2ns"].cpu_s,
-        "cpu_s_trim": cpu_trim,
+        "cpu_s_search": cpu_search, "cpu_s_model_runs": cpu_model,
+        "step_ps": setup.step_ps,
     }
-    reason = measure.rejection(model["2ns"], alpha * 1e12, counts["0p2ns"])
+    reason = measure.rejection(model["model_n_2ns"], model["alpha_ps"], int(model["model_laps_0p2ns"]))
     print(f"trim not accepted: {reason}" if reason else "trim accepted")
     print("\n".join(measure.figure_lines(figures)))
 

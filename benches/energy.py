@@ -69,16 +69,17 @@ def counter_deck(setup, laps, period_ns):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--step-ps", type=float, default=10.0, help="maximum transient step of every run")
-    options = parser.parse_args()
-    setup = convert.bench_setup("energy", 1, options.step_ps)
-    code, alpha, _, delay, cpu_trim = convert.trim(setup)
+    parser.parse_args()
+    setup = convert.bench_setup("energy", 1)
+    code, search_runs, tried, cpu_trim = convert.search(setup)
+    alpha = measure.lap_slope(tried[code].widths)[0]
+    delay = measure.loop_delay(tried[code].leading)
 
     # The run goes on past busy's fall to the end of the slot.
     width = convert.WIDTHS_NS["2ns"]
     laps_ns = (math.ceil(1.1 * width * 1e-9 / alpha) + 6) * delay * 1e9
     run = convert.Run("macro_2ns", code, width, short=False, stop_ns=convert.PULSE_NS + laps_ns + SLOT_AFTER_BUSY_NS + 100,
-                      run_out=True)
+                      busy_after_ns=convert.PULSE_NS + 1.5 * delay * 1e9, slot_after_ns=SLOT_AFTER_BUSY_NS + 5)
     convert.simulate(setup, [run])
     found = convert.result(setup, run)
     time, supply = found.waves["time"], found.waves["supply"]

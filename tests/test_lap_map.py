@@ -1,0 +1,129 @@
+"""Unit tests of tools/lap_map.py on ideal rings with known counts."""
+
+import math
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import lap_map  # noqa: E402
+from tdc_measure import MeasureError  # noqa: E402
+
+PS = 1e-12
+
+
+def ideal_laps(first, alpha, laps):
+    """Widths of an ideal ring that loses alpha a lap, lap 1 first."""
+    return first - alpha * np.arange(laps)
+
+
+class Entry(unittest.TestCase):
+    def test_widening(self):
+        self.assertAlmostEqual(lap_map.entry_widening(2e-9, [2.25e-9, 2.23e-9]), 0.25e-9)
+
+    def test_departure_on_a_line_is_zero(self):
+        entries = {"2ns": 250 * PS, "1ns": 200 * PS, "0p2ns": 160 * PS}
+        self.assertAlmostEqual(lap_map.entry_departure(entries) / PS, 0.0, places=9)
+
+    def test_departure_sign(self):
+        # 15 ps below the line through 1 and 2 ns, as a drooping supply gives
+        entries = {"2ns": 250 * PS, "1ns": 200 * PS, "0p2ns": 145 * PS}
+        self.assertAlmostEqual(lap_map.entry_departure(entries) / PS, -15.0, places=9)
+        entries["0p2ns"] = 175 * PS
+        self.assertAlmostEqual(lap_map.entry_departure(entries) / PS, 15.0, places=9)
+
+    def test_departure_needs_three_widths(self):
+        with self.assertRaises(MeasureError):
+            lap_map.entry_departure({"2ns": 250 * PS, "1ns": 200 * PS})
+
+    def test_no_lap(self):
+        with self.assertRaises(MeasureError):
+            lap_map.entry_widening(2e-9, [])
+
+
+class Shrink(unittest.TestCase):
+    def test_point_from_settled_laps(self):
+        # Laps 1 and 2 widen as the supply settles; laps 3 to 5 lose 21.5 ps each.
+        widths = [2300 * PS, 2250 * PS, 2200 * PS, 2178.5 * PS, 2157 * PS, 2000 * PS]
+        width, alpha = lap_map.shrink_points(widths)
+        self.assertAlmostEqual(alpha / PS, 21.5, places=6)
+        self.assertAlmostEqual(width / PS, 2178.5, places=6)
+
+    def test_growing_pulse_fails(self):
+        with self.assertRaises(MeasureError):
+            lap_map.shrink_points(ideal_laps(1e-9, -5 * PS, 6))
+
+    def test_too_few_laps(self):
+        with self.assertRaises(MeasureError):
+            lap_map.shrink_points(ideal_laps(1e-9, 20 * PS, 3))
+
+
+class Laps(unittest.TestCase):
+    def test_constant_alpha(self):
+        points = [(1e-9, 20 * PS), (2e-9, 20 * PS)]
+        self.assertAlmostEqual(lap_map.laps_between(2e-9, 0.4e-9, points), 80.0, places=6)
+
+    def test_flat_beyond_the_points(self):
+        # Below the narrowest point alpha stays at its value there.
+        points = [(1e-9, 25 * PS), (2e-9, 20 * PS)]
+        self.assertAlmostEqual(lap_map.laps_between(1e-9, 0.5e-9, points), 20.0, places=6)
+
+    def test_linear_alpha(self):
+        # alpha = a + b W gives ln(alpha(wide) / alpha(narrow)) / b laps
+        points = [(1e-9, 25 * PS), (2e-9, 20 * PS)]
+        slope = -5 * PS / 1e-9
+        expected = math.log(20 / 25) / slope
+        self.assertAlmostEqual(lap_map.laps_between(2e-9, 1e-9, points), expected, places=4)
+
+    def test_order_of_points_does_not_matter(self):
+        points = [(2e-9, 20 * PS), (1e-9, 25 * PS)]
+        self.assertAlmostEqual(lap_map.laps_between(2e-9, 1e-9, points),
+                               lap_map.laps_between(2e-9, 1e-9, points[::-1]), places=9)
+
+    def test_bad_input(self):
+        good = [(1e-9, 20 * PS), (2e-9, 20 * PS)]
+        with self.assertRaises(MeasureError):
+            lap_map.laps_between(1e-9, 2e-9, good)
+        with self.assertRaises(MeasureError):
+            lap_map.laps_between(2e-9, 1e-9, [(1e-9, 20 * PS)])
+        with self.assertRaises(MeasureError):
+            lap_map.laps_between(2e-9, 1e-9, [(1e-9, 20 * PS), (2e-9, -1 * PS)])
+        with self.assertRaises(MeasureError):
+            lap_map.laps_between(2e-9, 1e-9, [(1e-9, 20 * PS), (1e-9, 21 * PS)])
+
+
+class Count(unittest.TestCase):
+    def ideal_count(self, first, alpha, threshold):
+        """Laps of an ideal ring whose pulse is counted while wider than the threshold."""
+        return math.ceil((first - threshold) / alpha)
+
+    def test_ideal_ring(self):
+        alpha, threshold = 21.5 * PS, 150 * PS
+        points = [(2.1e-9, alpha), (1.1e-9, alpha)]
+        short = ideal_laps(0.36e-9, alpha, 9)
+        life = self.ideal_count(0.36e-9, alpha, threshold)
+        for first in (2.25e-9, 1.2e-9, 1.7e-9):
+            widths = ideal_laps(first, alpha, 5)
+            predicted = lap_map.predicted_laps(widths, short, life, points)
+            self.assertAlmostEqual(predicted, (first - 0.36e-9) / alpha + life, places=4)
+            self.assertLessEqual(abs(predicted - self.ideal_count(first, alpha, threshold)), 1.0)
+
+    def test_twice_alpha_is_caught(self):
+        # A model that took twice the shrink would count about half the laps.
+        alpha = 21.5 * PS
+        widths, short = ideal_laps(2.25e-9, alpha, 5), ideal_laps(0.36e-9, alpha, 9)
+        right = lap_map.predicted_laps(widths, short, 10, [(2e-9, alpha), (1e-9, alpha)])
+        wrong = lap_map.predicted_laps(widths, short, 10, [(2e-9, 2 * alpha), (1e-9, 2 * alpha)])
+        self.assertGreater(right - wrong, 35)
+
+    def test_short_pulse_too_short(self):
+        with self.assertRaises(MeasureError):
+            lap_map.predicted_laps(ideal_laps(2e-9, 20 * PS, 5), ideal_laps(0.3e-9, 20 * PS, 2), 2,
+                                   [(2e-9, 20 * PS), (1e-9, 20 * PS)])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,72 @@
+"""Count of a conversion predicted from short ring runs: the entry, the lap map and the end."""
+
+import math
+
+import numpy as np
+
+from tdc_measure import MeasureError
+
+# Laps before this one still see vdd_sw settling after the pulse entered.
+SETTLED_LAP = 3
+
+
+def entry_widening(width, widths):
+    """Width after the first lap less the input width."""
+    if len(widths) < 1:
+        raise MeasureError("no lap to take the entry from")
+    return float(widths[0] - width)
+
+
+def entry_departure(entries):
+    """Departure of the 0.2 ns entry from the line through the 1 ns and 2 ns entries.
+
+    entries maps "2ns", "1ns" and "0p2ns" to the entry widening at that input width."""
+    if not {"2ns", "1ns", "0p2ns"} <= set(entries):
+        raise MeasureError(f"entries at 2, 1 and 0.2 ns needed, got {sorted(entries)}")
+    # The line through 1 and 2 ns, taken at 0.2 ns, is 0.8 of its rise below the 1 ns point.
+    return float(entries["0p2ns"] - (entries["1ns"] - 0.8 * (entries["2ns"] - entries["1ns"])))
+
+
+def shrink_points(widths, first=SETTLED_LAP, laps=3):
+    """(mean width, width lost a lap) over up to laps settled laps of one run, by least squares."""
+    widths = np.asarray(widths, float)
+    last = min(len(widths), first - 1 + laps)
+    if last - first + 1 < 2:
+        raise MeasureError(f"a shrink point needs laps {first} and {first + 1}, only {len(widths)} measured")
+    lap = np.arange(first, last + 1)
+    chosen = widths[first - 1:last]
+    slope = np.polyfit(lap, chosen, 1)[0]
+    if not slope < 0:
+        raise MeasureError(f"the pulse does not shrink over laps {first} to {last}")
+    return float(chosen.mean()), float(-slope)
+
+
+def laps_between(wide, narrow, points):
+    """Laps for a pulse to shrink from width wide to width narrow, the integral of dW / alpha(W).
+
+    alpha(W) is linear between the points (width, alpha) and flat beyond the outer ones, so
+    the points must come from laps wide enough that the shrink no longer depends on the width."""
+    if not wide >= narrow:
+        raise MeasureError(f"width {wide:g} is narrower than {narrow:g}")
+    points = sorted(points)
+    if len(points) < 2 or len({width for width, _ in points}) != len(points):
+        raise MeasureError(f"alpha(W) needs two or more distinct widths, got {points}")
+    if not all(alpha > 0 and math.isfinite(alpha) for _, alpha in points):
+        raise MeasureError(f"alpha(W) must be positive: {points}")
+    grid = np.linspace(narrow, wide, 2001)
+    alpha = np.interp(grid, [width for width, _ in points], [alpha for _, alpha in points])
+    return float(np.trapezoid(1.0 / alpha, grid))
+
+
+def predicted_laps(widths, life_widths, life_count, points, splice=SETTLED_LAP):
+    """Laps counted for a pulse whose short run gave widths (lap 1 first).
+
+    The pulse runs the laps of its short run, shrinks from its last width to the width of
+    the short pulse's lap splice on alpha(W), and from there has the short pulse's own
+    remaining laps. The result is continuous; the count itself is within one of it."""
+    if len(life_widths) < splice or life_count < splice:
+        raise MeasureError(f"the short pulse lived {life_count} laps, fewer than the splice at lap {splice}")
+    if len(widths) < 1:
+        raise MeasureError("the short run has no lap")
+    between = laps_between(widths[-1], life_widths[splice - 1], points)
+    return len(widths) + between + (life_count - splice)
