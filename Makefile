@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/netlist/%.spice,$(SCHEMATICS))
 CORNER ?= tt_1p20V_27C
 
-.PHONY: all setup netlist convert signoff test sigma blocks block-decks half-step element-sigma
+.PHONY: all setup netlist convert signoff test sigma blocks blocks-all edge-noise dac-spread settings-study block-decks half-step element-sigma
 all: setup netlist cosim cells
 
 include mk/logic.mk
@@ -50,19 +50,38 @@ sigma: all
 element-sigma: all
 	signoff sim signoff/tdc.toml element_sigma --corner tt_1p20V_27C --samples 300 -j 2 --out $(BUILD)/signoff/element_sigma
 
-# Convert at tt with half the maximum step, to show what the step costs in N
+# Convert at half the maximum step, at tt and the corner with the fastest edges, to show
+# what the step costs in N
 half-step: all
-	signoff sim signoff/tdc.toml convert_half_step --corner tt_1p20V_27C
+	signoff sim signoff/tdc.toml convert_half_step --corner tt_1p20V_27C,ff_1p32V_0C -j 2 --out $(BUILD)/signoff/half_step
 
 CORNERS := tt_1p20V_27C,ss_1p08V_0C,ss_1p08V_70C,ff_1p32V_0C,ff_1p32V_70C
+SLOWEST := ss_1p08V_70C
+JOBS ?= $(shell nproc)
 
-# Decks that no row of the specification uses, at every corner: the dither levels and
-# the admission cases (in CI)
+# Decks that no row of the specification uses: the dither levels and the admission
+# cases, at tt and the slowest corner in CI, and at every corner in blocks-all
 BLOCK_BENCHES := dither admission
 blocks: all
-	signoff sim signoff/tdc.toml $(BLOCK_BENCHES) --corner $(CORNERS) --out $(BUILD)/signoff/blocks
+	signoff sim signoff/tdc.toml $(BLOCK_BENCHES) --corner tt_1p20V_27C,$(SLOWEST) -j $(JOBS) --out $(BUILD)/signoff/blocks
+
+blocks-all: all
+	signoff sim signoff/tdc.toml $(BLOCK_BENCHES) --corner $(CORNERS) -j $(JOBS) --out $(BUILD)/signoff/blocks_all
+
+# Edge noise from .noise at every corner, and the random error it gives at the trimmed code
+edge-noise: all
+	signoff sim signoff/tdc.toml edge_noise --corner $(CORNERS) -j $(JOBS) --out $(BUILD)/signoff/edge_noise
+
+# The DAC's 32 levels on the 8 fixed mismatch samples at every corner
+dac-spread: all
+	signoff sim signoff/tdc.toml dac_spread --corner $(CORNERS) --samples 8 -j $(JOBS) --out $(BUILD)/signoff/dac_spread
+
+# Convert's 2 ns conversion and short runs under each simulator setting, at tt and the
+# corner with the fastest edges
+settings-study: all
+	signoff sim signoff/tdc.toml settings_study --corner tt_1p20V_27C,ff_1p32V_0C -j 2 --out $(BUILD)/signoff/settings_study
 
 # The header and DAC alone at every corner, outside CI; wake and sleep judge the macro
-BLOCK_DECKS := header_droop header_leak header_wake dac_codes dac_wake dac_noise
+BLOCK_DECKS := header_droop header_leak header_wake dac_spread dac_wake dac_noise
 block-decks: all
 	signoff sim signoff/tdc.toml $(BLOCK_DECKS) --corner $(CORNERS) --out $(BUILD)/signoff/block_decks

@@ -1,4 +1,4 @@
-bias DAC transfer: vbias and DAC current at all 32 codes
+bias DAC transfer: vbias and DAC current at all 32 codes, for nominal and mismatch runs
 * The DAC current is read from the degeneration resistor: its voltage gives the ratios
 * exactly, and code 31 (nothing dumped) scales them to amperes from the supply current.
 
@@ -68,13 +68,13 @@ dc vcode 0 31 1
 let degen = v(xdac.degen)
 let n = length(degen)
 if n ne 32
-  echo dac_codes: the sweep stopped at $&n codes
+  echo dac_spread: the sweep stopped at $&n codes
   quit 1
 end
 let decoded = (v(trim0) + 2 * v(trim1) + 4 * v(trim2) + 8 * v(trim3) + 16 * v(trim4)) / v(vdd)
 let decode_error = vecmax(abs(decoded - v(code)))
 if decode_error > 0.01
-  echo dac_codes: trim decoder wrong
+  echo dac_spread: trim decoder wrong
   quit 1
 end
 
@@ -86,9 +86,11 @@ let vstep = v(vbias)[1,31] - v(vbias)[0,30]
 let max_step = vecmax(step) * 100
 let min_step = vecmin(step) * 100
 let min_vstep = vecmin(vstep) * 1000
+let max_vstep = vecmax(vstep) * 1000
 
+let monotonic = 1
 if min_step le 0 or min_vstep le 0
-  echo dac_codes: not monotonic
+  let monotonic = 0
 end
 
 let index = 0
@@ -108,9 +110,11 @@ let i_unit_ua = (i_dac[31] - i_dac[0]) / 31 * 1e6
 let vdd_bias_code31 = v(vdd_bias)[31]
 echo vbias_code0 = $&vbias_code0
 echo vbias_code31 = $&vbias_code31
+echo monotonic = $&monotonic
 echo max_step_pct = $&max_step
 echo min_step_pct = $&min_step
 echo min_vbias_step_mv = $&min_vstep
+echo max_vbias_step_mv = $&max_vstep
 echo current_ratio = $&current_ratio
 echo i_total_ua = $&i_total_ua
 echo i_base_ua = $&i_base_ua

@@ -16,7 +16,7 @@ P = dict(
     inv_wn=0.3, inv_wp=0.45,
     text=dict(
         ref="60 fingers of the unit: the 47 units carry 47/60 of the 10.7 uA reference branch,",
-        ref2="19.0 uA in all at code 31 (dac_codes, tt_1p20V_27C, schematic); pin pole near 60 ns with 5 pF outside",
+        ref2="19.0 uA in all at code 31 (dac_spread, tt_1p20V_27C, schematic); pin pole near 60 ns with 5 pF outside",
         unit="0.7u/4u at 0.18 uA, gm/I near 11: less noise current than weak inversion, and 0.1 V of drain",
         unit2="headroom still holds the top codes at ss_1p08V_0C. Base of 16 units: largest step 1/16, I(31)/I(0) = 47/16",
         switch="each group always conducts, into the diode or to vss; 1u/0.13u drops a few mV at 2.8 uA",
@@ -24,7 +24,7 @@ P = dict(
         diode="eight 1.2u/0.13u in series with one gate: the ring tails' kind and length,",
         diode2="at the density that puts code 0 near 0.67 V at tt",
         diode3="1.25 um2 of gate in all keeps the diode's own offset near 3.5 mV",
-        degen="about 15 kOhm: vbias 0.67 to 0.88 V for a current ratio of 2.9 (dac_codes, tt_1p20V_27C, schematic)",
+        degen="about 15 kOhm: vbias 0.67 to 0.88 V for a current ratio of 2.9 (dac_spread, tt_1p20V_27C, schematic)",
         degen2="more widens vbias but raises the output resistance, and with it the wake time and the noise",
         filter="2 kOhm only: the diode's own 25 kOhm or so with Mcap and the ring's 3 pF set the pole,",
         filter2="and a larger R would add its own noise for the same filtering",
