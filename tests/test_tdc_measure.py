@@ -144,42 +144,21 @@ class Model(unittest.TestCase):
     def laps(self, width, alpha, entry):
         return width - entry - alpha * np.arange(1, 7)
 
-    def test_fit(self):
-        runs = {2 * NS: self.laps(2 * NS, 21.5 * PS, 30 * PS), 1 * NS: self.laps(1 * NS, 21.5 * PS, 30 * PS)}
-        alpha, entry = measure.shrink_fit(runs)
-        self.assertAlmostEqual(alpha / PS, 21.5, places=6)
-        self.assertAlmostEqual(entry / PS, 30, places=6)
-
-    def test_fit_averages_widths(self):
-        runs = {2 * NS: self.laps(2 * NS, 20 * PS, 0), 1 * NS: self.laps(1 * NS, 23 * PS, 0)}
-        self.assertAlmostEqual(measure.shrink_fit(runs)[0] / PS, 21.5, places=6)
-
     def test_fit_uses_laps_3_to_5(self):
         widths = self.laps(2 * NS, 21.5 * PS, 0)
         widths[0] += 100 * PS
         widths[5] -= 100 * PS
         self.assertAlmostEqual(measure.lap_slope(widths)[0] / PS, 21.5, places=6)
 
-    def test_growing_pulse(self):
-        runs = {2 * NS: self.laps(2 * NS, -5 * PS, 0), 1 * NS: self.laps(1 * NS, -5 * PS, 0)}
-        with self.assertRaises(measure.MeasureError):
-            measure.shrink_fit(runs)
-
     def test_too_few_laps(self):
         with self.assertRaises(measure.MeasureError):
-            measure.shrink_fit({2 * NS: np.array([1.9e-9, 1.88e-9]), 1 * NS: np.array([0.9e-9, 0.88e-9])})
+            measure.lap_slope(np.array([1.9e-9, 1.88e-9, 1.86e-9, 1.84e-9]))
 
-    def test_offset_and_counts(self):
+    def test_offset(self):
         alpha = 21.5 * PS
-        t_off = measure.offset(alpha, 0.2 * NS, 5)
-        self.assertAlmostEqual(t_off / PS, 81.75, places=6)
-        self.assertEqual(measure.predicted_count(0.2 * NS, t_off, alpha), 5)
-        self.assertEqual(measure.predicted_count(2 * NS, t_off, alpha), 89)
-        self.assertEqual(measure.predicted_count(1 * NS, t_off, alpha), 42)
+        self.assertAlmostEqual(measure.offset(alpha, 0.2 * NS, 5) / PS, 81.75, places=6)
         with self.assertRaises(measure.MeasureError):
             measure.offset(alpha, 0.2 * NS, -1)
-        with self.assertRaises(measure.MeasureError):
-            measure.predicted_count(2 * NS, t_off, -alpha)
 
     def test_line_error(self):
         self.assertAlmostEqual(measure.line_error(90, 45, 9), 0)

@@ -174,22 +174,6 @@ def lap_slope(widths, laps=FIT_LAPS):
     return -slope, intercept
 
 
-def shrink_fit(runs, laps=FIT_LAPS):
-    """alpha and the entry offset from {input width: loop widths per lap}.
-
-    alpha is the mean of each run's width lost per lap. The entry offset is the mean of the
-    input width less the width at lap 0 on a line of slope alpha through each run's fit laps."""
-    if len(runs) < 2:
-        raise MeasureError("the shrink fit needs runs at two widths")
-    alphas = [lap_slope(widths, laps)[0] for widths in runs.values()]
-    alpha = float(np.mean(alphas))
-    if not alpha > 0:
-        raise MeasureError(f"the pulse does not shrink (alpha {alpha:g})")
-    lap = np.arange(laps[0], laps[1] + 1)
-    entry = np.mean([width - (np.mean(widths[laps[0] - 1:laps[1]]) + alpha * lap.mean()) for width, widths in runs.items()])
-    return alpha, float(entry)
-
-
 def offset(alpha, width, count):
     """T_off that puts the count of a short pulse run to extinction in the middle of its step.
 
@@ -198,13 +182,6 @@ def offset(alpha, width, count):
     if count < 0:
         raise MeasureError(f"a count of {count} gives no offset")
     return width - (count + 0.5) * alpha
-
-
-def predicted_count(width, t_off, alpha):
-    """N(W) = floor((W - T_off) / alpha)."""
-    if not alpha > 0:
-        raise MeasureError(f"alpha must be positive, got {alpha:g}")
-    return int(math.floor((width - t_off) / alpha + 1e-9))
 
 
 def line_error(n_2ns, n_1ns, n_0p2ns):
