@@ -1,8 +1,11 @@
 admission: arm in mid-pulse, a pulse during a conversion, a pulse after the reads, two conversions
 .include spice/tdc_ring.spice
 .include spice/tdc_macro.spice
-.include build/netlist/lap_counter_cells.spice
+.include spice/lap_counter_cosim.spice
 .option klu
+
+* The counter's XSPICE devices would lower trtol to 1 for the whole deck.
+.option trtol=7 xtrtol=7
 
 * The deck cannot see the corner's name, so the trimmed code is picked from the supply:
 * 9 at 1.08 V (ss), 19 at 1.32 V (both ff corners, although the convert bench trims
@@ -15,22 +18,22 @@ admission: arm in mid-pulse, a pulse during a conversion, a pulse after the read
 .param width_first=0.2n
 
 * Sequencer timeline on a 50 MHz clock with edges at k*20 ns. The reads stand
-* for the first edges after busy falls, placed for up to 12 laps of the 0.2 ns pulse and
-* 18 of the 0.3 ns one, later at ss where the loop is slowest. The deck prints their
+* for the first edges after busy falls, placed for up to 10 laps of the 0.2 ns pulse and
+* 13 of the 0.3 ns one, later at ss where the loop is slowest. The deck prints their
 * margins.
 .param slow={vdd < 1.14 ? 1 : 0}
 .param t_arm1=40n t_first=61n t_extra=71n
-.param wait_first={79n + 20n*slow}
-.param wait_second={99n + 40n*slow}
+.param wait_first={59n + 20n*slow}
+.param wait_second={79n + 20n*slow}
 .param t_read1={t_first + wait_first}
-.param t_read2={t_read1 + 40n}
+.param t_read2={t_read1 + 20n}
 .param t_late={t_read2 + 5n}
 .param t_drop={t_read2 + 20n}
 .param t_clear={t_drop + 20n}
 .param t_arm2={t_clear + 20n}
 .param t_second={t_arm2 + 21n}
 .param t_read3={t_second + wait_second}
-.param t_read4={t_read3 + 40n}
+.param t_read4={t_read3 + 20n}
 .param t_end={t_read4 + 1n}
 .csparam code={code}
 .csparam t_arm1={t_arm1}
@@ -73,11 +76,11 @@ rref iref 0 1meg
 cref iref 0 5p
 
 * sequencer outputs
-* The first clear cycle starts before the run, so the operating point holds the counter
-* cleared. The detector's one-shot can start from a metastable operating point and then
-* fires once in the first few ns, which the clear hides and the deck reports as start_laps.
+* d_cosim sees no edge at time zero, so clear_n starts high and falls at 1 ns. The
+* detector's one-shot can start from a metastable operating point and then fires once in
+* the first few ns, which the clear hides and the deck reports as start_laps.
 * arm waits until 40 ns, so that busy has fallen again by then.
-vclear clear_source 0 pwl(0 0 {t_arm1} 0 {t_arm1+50p} {vdd}
+vclear clear_source 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 {t_arm1} 0 {t_arm1+50p} {vdd}
 + {t_clear} {vdd} {t_clear+50p} 0 {t_arm2} 0 {t_arm2+50p} {vdd})
 rclear clear_source clear_n 1k
 vrun run_source 0 pwl(0 0 {t_arm1} 0 {t_arm1+50p} {vdd}
@@ -98,9 +101,9 @@ vpulse pulse_source 0 pwl(0 0
 + {t_second} 0 {t_second+50p} {vdd} {t_second+width_second} {vdd} {t_second+width_second+50p} 0)
 rpulse pulse_source pulse 50
 
-* macro, counter on vdd_sw, sequencer inputs on busy and taken
+* macro, d_cosim counter, sequencer inputs on busy and taken
 xdut VDD 0 pulse iref trim4 trim3 trim2 trim1 trim0 pd arm run dth3 dth2 dth1 dth0 lap busy taken vdd_sw tdc_macro
-xcounter lap clear_n q0 q1 q2 q3 q4 q5 q6 q7 vdd_sw 0 lap_counter_cells
+xcounter lap clear_n q0 q1 q2 q3 q4 q5 q6 q7 vdd_sw 0 lap_counter_cosim
 xbusy_input busy_seen busy VDD 0 sg13g2_buf_1
 xtaken_input taken_seen taken VDD 0 sg13g2_buf_1
 
@@ -108,12 +111,12 @@ xtaken_input taken_seen taken VDD 0 sg13g2_buf_1
 let missing = 0
 rusage cputime
 
-* Only which pulses enter and what is counted are judged here, so the step is twice
-* the convert bench's.
+* Only which pulses enter and what is counted are judged here, so the step is three
+* times the convert bench's. At tt a 20 ps step gives the same counts and margins.
 foreach mode 0
   save v(vdd) v(pulse) v(arm) v(lap) v(busy) v(taken) v(xdut.loop) v(xdut.xring.stage0)
   save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-  tran 20p $&t_end 0 20p
+  tran 30p $&t_end 0 30p
   rusage cputime
 
   let supply = -1
