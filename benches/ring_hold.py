@@ -11,6 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import tdc_measure as measure  # noqa: E402
 
 PULSE_START = 3e-9
+GRID_NS = (2.0, 2.2, 2.3, 2.4, 2.6, 3.0)
+OVERRANGE_NS = 2.6
 
 
 def held(time, loop, level, width):
@@ -26,23 +28,41 @@ def held(time, loop, level, width):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     level = float(os.environ["SIGNOFF_VDD"]) / 2
-    # The deck stops its sweep at the first width that locks the loop.
+
+    # Own verdict on every width the deck ran
     files = sorted(folder.glob("hold_*.txt"))
     if not files:
         raise measure.MeasureError(f"{folder}: no hold runs")
     results = {}
     for path in files:
-        width = float(re.fullmatch(r"hold_([\d.]+)\.txt", path.name)[1]) * 1e-9
+        found = re.fullmatch(r"hold_(\d+\.\d)\.txt", path.name)
+        if not found or float(found[1]) not in GRID_NS:
+            raise measure.MeasureError(f"{path.name}: not a width of the grid {GRID_NS} ns")
         waves = measure.read_wrdata(path, ["v(xdut.loop)"])
-        results[width] = held(waves["time"], waves["v(xdut.loop)"], level, width)
+        results[float(found[1])] = bool(held(waves["time"], waves["v(xdut.loop)"], level, float(found[1]) * 1e-9))
+    if OVERRANGE_NS not in results:
+        raise measure.MeasureError(f"the over-range width {OVERRANGE_NS} ns was not run")
+
+    # The deck chose each next width from its own verdict, which must be this one.
+    verdicts = {width: bool(flag) for width, flag in measure.read_rows(folder / "run.log", "hold_verdict", 2)}
+    if verdicts != results:
+        raise measure.MeasureError(f"the deck's verdicts {verdicts} differ from the waveforms' {results}")
+
     for width, ok in sorted(results.items()):
-        print(f"held_{width * 1e9:.1f}ns = {int(ok)}".replace(".", "p", 1))
+        print(f"held_{width:.1f}ns = {int(ok)}".replace(".", "p", 1))
+
+    # The held widths must be the narrow end of those run, or the ring misbehaves in between.
     widths = sorted(results)
-    # The held widths must be the narrow end of the sweep, or the ring misbehaves in between.
     first_lost = next((index for index, width in enumerate(widths) if not results[width]), len(widths))
     if any(results[width] for width in widths[first_lost:]):
         raise measure.MeasureError(f"held widths are not contiguous: {results}")
-    print(f"held_ns = {widths[first_lost - 1] * 1e9:.3f}" if first_lost else "held_ns = 0")
+
+    # The answer stands only if the grid width just above it was run and lost.
+    widest = widths[first_lost - 1] if first_lost else None
+    above = GRID_NS[GRID_NS.index(widest) + 1:] if widest else GRID_NS
+    if above and above[0] not in results:
+        raise measure.MeasureError(f"{above[0]} ns was not run, so the widest width held is unknown: {results}")
+    print(f"held_ns = {widest:.3f}" if widest else "held_ns = 0")
 
 
 if __name__ == "__main__":
