@@ -1,6 +1,7 @@
 dither: one-lap widths of a 1 ns pulse at dither levels 0 to 8, and alpha at level 4
 .include spice/tdc_ring.spice
 .include spice/tdc_macro.spice
+.include benches/ring_settings.spice
 .option klu
 
 * The deck cannot see the corner's name, so it takes the trimmed code of each
@@ -22,9 +23,15 @@ save v(xdut.loop)
 foreach level 0 1 2 3 4 5 6 7 8
   alterparam level = $level
   reset
-  tran 10p $&onelap 0 10p
+  tran $&max_step $&onelap 0 $&max_step
+  let rise1 = -1
+  let fall1 = -1
   meas tran rise1 when v(xdut.loop)=$&half rise=1
   meas tran fall1 when v(xdut.loop)=$&half fall=1
+  if rise1 <= 0 or fall1 <= rise1
+    echo dither: lap 1 not measured at level $level
+    quit 1
+  end
   let width = (fall1 - rise1) * 1e12
   set width$level = "$&width"
 end
@@ -32,7 +39,7 @@ end
 * alpha from the second lap at level 4
 alterparam level = 4
 reset
-tran 10p $&twolaps 0 10p
+tran $&max_step $&twolaps 0 $&max_step
 meas tran rise1 when v(xdut.loop)=$&half rise=1
 meas tran fall1 when v(xdut.loop)=$&half fall=1
 meas tran rise2 when v(xdut.loop)=$&half rise=2

@@ -180,3 +180,77 @@ plan by a second reader yet.
        at tt.
      - The dither deck prints s_over_alpha at every corner: 0.14 at tt, 0.09 to 0.10 at
        ff, 0.19 and 0.26 at ss, where alpha/4.5 is exceeded (listed).
+   * - R23
+     - The first lap widens a 2 ns pulse more than a 0.2 ns one, because vdd_sw droops
+       while the pulse enters, so the 0.2 ns point sits about 15 ps below the line through
+       1 and 2 ns and a single T_off misses the 2 ns count by 4 to 6%.
+     - serious
+     - The model takes the entry at each width from short runs and counts on the lap map
+       (convert). The circuit change (decoupling behind the header and a stretcher that
+       follows the supply less) is the next step.
+     - convert prints entry_ps at 2, 1 and 0.2 ns and entry_departure_ps at every corner
+       (-14.9 to -16.2 ps, schematic). The departure is still over its 5 ps budget (listed).
+   * - R24
+     - One DAC step moves N by 18.7 and 19.9% at the ss corners, and a reach of 4 sigma
+       and a 15% step cannot both fit in five binary bits as the DAC is sized.
+     - serious
+     - Base and unit to be sized on the measured alpha(code) at ss; the reach is judged by
+       the spread bench.
+     - trim_step at every corner now runs only the codes that its figures use (18.5 and
+       18.9% at the ss corners, listed). The DAC change and the spread bench are not built
+       yet.
+   * - R25
+     - The maximum step moves N: gear at 5 ps counted 94 for 2 ns at tt against 96 at
+       10 ps.
+     - serious
+     - The settings study (gear and trap at 10, 5 and 2.5 ps, reltol 1e-3 and 1e-4, at tt
+       and ff_1p32V_0C) chose trap at 10 ps with reltol 1e-4, shared by convert, its short
+       runs, energy and trim_step through benches/ring_settings.spice.
+     - ``make settings-study`` (table in design failures); ``make half-step`` at tt and
+       ff_1p32V_0C.
+   * - R26
+     - CI had no room left: 191.5 CPU minutes before the drawn ring, the model and the
+       logic flow.
+     - serious
+     - trim_step on the codes it needs, convert and energy one ngspice run at a time with
+       signoff's -j at the core count, wake to 2 us, fewer ring_hold runs, dither and
+       admission at tt and the slowest corner in CI (all five in ``make blocks-all``), and
+       the edge noise deck outside CI.
+     - CI's log prints the CPU minutes of each part.
+   * - R27
+     - convert's model took T_off from the whole-macro 0.2 ns count and predicted the 2 ns
+       count from it, so model_agreement judged a fit, not a model.
+     - serious
+     - The model's alpha, entry and end come from short runs alone (a few laps of 2 and
+       1 ns, the whole life of a 0.2 ns pulse), counted on the lap map.
+     - convert's model_error_pct at every corner.
+   * - R28
+     - A dither unit set by a plain gate cannot hold s inside alpha/12 to alpha/4.5 over
+       the corners.
+     - serious
+     - A unit set by an rppd resistor into the switched load, so that its spread follows
+       the kit's passives.
+     - Not built yet. The dither deck runs at tt and ss_1p08V_70C in CI and at every
+       corner in ``make blocks-all`` (listed as dither_budget).
+   * - R29
+     - Dummies in the drawn ring would fail LVS against a netlist without them, and a dummy
+       abutting a stage would load it.
+     - serious
+     - Dummies with input on VSS and output open, in spice/tdc_ring.spice as well.
+     - Not built yet (the ring is not drawn).
+   * - R30
+     - sigma of alpha at ss_1p08V_70C is 11.6 ps a lap on 16 samples, against 6.4 at tt,
+       so the trim's reach must be about 35 ps there.
+     - serious
+     - The reach is sized on the ss spread and judged by the spread bench and the model's
+       1000 draws.
+     - Not built yet (element-sigma at ss and the spread bench).
+   * - R31
+     - The random error may miss 0.5 LSB at the slow corners; the first estimate from the
+       DC point's noise gave 0.67 LSB at tt and 1.0 at ss_1p08V_70C.
+     - serious
+     - An edge-noise estimate with each transition's own bandwidth before the ring is
+       drawn, and the element's trade in the next circuit change if it misses.
+     - ``make edge-noise``: 0.40 LSB at tt, 0.53 at ss_1p08V_0C, 0.67 at ss_1p08V_70C,
+       0.23 and 0.31 at the ff corners (schematic, estimate from .noise). It misses at both
+       ss corners (listed under random_error).

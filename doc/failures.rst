@@ -98,10 +98,33 @@ and a 0.2 ns pulse by 2 ps. vdd_sw starts to droop (about 4.5% at tt) when the p
 enters, with a time constant of about 0.66 ns set by the header and its decoupling, so
 the leading edge crosses the first elements on a higher supply than the trailing edge,
 and more so the longer the pulse. The two-point correction takes out the part that is
-linear in width only. This is open: model_agreement misses at tt (4.0%) because one
-T_off cannot hold a width-dependent entry, and the fix (a decoupling time constant far
-from the pulse widths, or a supply that has drooped before the pulse enters) is not
-chosen yet.
+linear in width only.
+
+convert now prints the widening of the first lap at each width from its short runs, and
+its departure at 0.2 ns from the line through 1 and 2 ns. With the shared settings (trap,
+10 ps) the entry is 256, 210 and 158 ps at tt and the departure -15.5 ps; it is -14.9 to
+-16.2 ps at every corner, against the 5 ps that the plan allows. The model carries the
+entry at each width, so model_agreement no longer suffers from it, but the corrected
+error will. The circuit change (decoupling behind the header and a stretcher that follows
+the supply less) is open.
+
+convert's model was fitted to the runs it was judged against
+------------------------------------------------------------
+
+convert took T_off from the whole-macro 0.2 ns count and then predicted the 2 ns count
+with one alpha, so model_agreement measured how straight the three counts are, and it
+missed by 4.3 to 5.6% because of the entry above. The model now takes nothing from the
+whole-macro runs. Short runs of the macro at the trimmed code give a few laps of a 2 ns
+and a 1 ns pulse and the whole life of a 0.2 ns pulse. The 2 ns pulse runs its measured
+laps, then shrinks on alpha(W) from the settled laps (3 to 5) of the 2 ns and 1 ns runs
+until it is as narrow as the 0.2 ns pulse was on its third lap, and from there it has the
+0.2 ns pulse's remaining laps, which carry the faster shrink near the end.
+
+A first cut of the lap map interpolated alpha(W) down to the 0.2 ns pulse's own laps
+(27 ps a lap at 0.29 ns, against 21.5 ps at 1.1 and 2.2 ns) and predicted 90.3 laps at
+tt where the transistors count 94, because the shrink only speeds up below about 0.4 ns.
+alpha(W) is now flat below the 1 ns point, and the model gives 94.4 at tt (0.4%) and
+91.8 against 92 at ff_1p32V_70C (0.2%).
 
 Dither steps that grew with the level, and a dither that cut short pulses
 -------------------------------------------------------------------------
@@ -158,14 +181,54 @@ checked on the trim_step bench. This is open.
 Trim steps too coarse at the slow corner
 ----------------------------------------
 
-trim_step (alpha of the ring at every code, laps 1 and 2 of a 1 ns pulse) gives steps in N of
-at most 11.8% at tt and 8.7% at ff_1p32V_0C, but 19.9% at ss_1p08V_70C between codes 10 and
-11 and 16.2% across the 21.5 ps target (development runs, schematic), against the 15% that
-the specification allows. d(ln alpha)/d(vbias) is 20.7 /V there against 14.9 /V at tt, so one
-DAC step of 0.18 uA moves alpha by 16 to 20%. At ss the ring also stretches from code 18 up
-(alpha -16 ps at code 31), so a third of the range is wasted. A finer step over a range
-re-centred on the target (the open trim range above) is the fix. This is open, on its first
-attempt.
+trim_step (alpha of the ring at codes 0 and 31 and at every code from the first with N
+under 75 to the first with N over 125, laps 1 and 2 of a 1 ns pulse, trap at 10 ps) gives
+steps in N of at most 10.6% at tt and 7.9 to 8.6% at ff, but 18.5% at ss_1p08V_0C and
+18.9% at ss_1p08V_70C, both between codes 10 and 11, against the 15% that the
+specification allows. The gear runs at all 32 codes had given 18.7 and 19.9%. d(ln
+alpha)/d(vbias) is 21 /V there against 14.6 /V at tt, so one DAC step of 0.18 uA moves
+alpha by 16 to 19%. At ss the ring also stretches from code 18 up (alpha -16 ps at code
+31), so a third of the range is wasted. A finer step over a range re-centred on the target
+(the open trim range above) is the fix. This is open, on its first attempt.
+
+The random error misses at the slow corners on a first estimate
+---------------------------------------------------------------
+
+ngspice devices are silent in transient, so the random error is an estimate from .noise.
+A first estimate held one element's first inverter at its switching point and divided
+its output noise from 1 MHz to 2 THz by the slew of a passing edge: 0.73 LSB at tt and
+1.15 at ss_1p08V_70C at the trimmed code. That overstates what an edge sees, because the
+DC point's noise includes the inverter's full gain up to its output pole.
+
+The edge_noise deck (``make edge-noise``) now takes each of an element's four transitions
+on its own. A chain of elements on the real DAC at the trimmed code gives the transition's
+slew at mid-supply, its 20 to 80% time tau and the node voltages at the crossing. A copy of
+the element held at those voltages gives the node's noise spectrum, and the noise that
+builds up over the transition is that spectrum weighted by 4 sin^2(pi f tau), which for a
+capacitive node is the noise charge that the channel current puts on it during tau. The
+node's rest noise before the transition is added, and sigma_t is the result over the
+slew. The width then walks over both edges, 32 elements and N laps.
+
++-------------------------------+------+-------------+--------------+-------------+--------------+
+| edge_noise (schematic)        | tt   | ss_1p08V_0C | ss_1p08V_70C | ff_1p32V_0C | ff_1p32V_70C |
++===============================+======+=============+==============+=============+==============+
+| sigma_t, rms of the four, ps  | 0.078| 0.107       | 0.132        | 0.051       | 0.065        |
++-------------------------------+------+-------------+--------------+-------------+--------------+
+| random error, LSB             | 0.40 | 0.53        | 0.67         | 0.23        | 0.31         |
++-------------------------------+------+-------------+--------------+-------------+--------------+
+| same, band cut at 100 GHz     | 0.35 | 0.47        | 0.60         | 0.20        | 0.27         |
++-------------------------------+------+-------------+--------------+-------------+--------------+
+| DC-point bound, LSB           | 0.73 | 0.93        | 1.15         | 0.43        | 0.55         |
++-------------------------------+------+-------------+--------------+-------------+--------------+
+
+N is 2000 ps over alpha from laps 3 to 5 of a 2 ns pulse in the macro (86 to 94), and the
+DAC's own noise (budget 0.17 LSB) is left out. The estimate misses 0.5 LSB at both slow
+corners, by 0.03 and 0.17 LSB, and by 0.19 at ss_1p08V_70C once vbias noise is added in
+power. The figure grows with the log of the band's top, because above 100 GHz the spectra
+fall only as the square root of frequency, and it scales roughly with tau, whose 20 to 80%
+definition is a convention. The element's trade (edge current and node capacitance
+against energy, or a trim target up to about 23 ps to cut N) is the next circuit change,
+before the ring is drawn. This is open and listed under random_error.
 
 vbias moves during a conversion
 -------------------------------
@@ -218,9 +281,22 @@ Bench failures met while the benches were brought up
   kit's standard-cell netlist itself. At the ring's 10 ps step it took 216 s; a 50 ps step
   moves the counter's energy by 0.5% and takes 96 s.
 - The admission deck as first written ran 12 to 14 CPU minutes a corner, with two lone
-  reference conversions beside the cases. It now runs the cases alone at a 20 ps step
+  reference conversions beside the cases. It then ran the cases alone at a 20 ps step
   (290 to 320 CPU s), and judges a stray pulse by the count, which a 1 ns stray would
-  raise past 20.
+  raise past 20. With the kit-cell counter it held 1,036 transistors, of which the counter
+  had 408, and the ring was idle for 80% of the timeline. The counter is now logic in
+  d_cosim, the reads sit on consecutive clock edges and the step is 30 ps (every count and
+  case the same as at 20 ps at tt), so it takes 150 to 182 CPU s a corner on a loaded
+  machine against 433 to 483 before. It needs build/cosim/lap_counter.vvp, which make all
+  builds. At tt the spurious lap from the detector's operating point (start_laps) went
+  from 1 to 0 with the lighter load; it is in no case's condition.
+- trim_step kept its walk's state in a plot that the next transient replaced, because
+  ngspice puts a vector made with let into the current plot. The state is now made before
+  the first transient.
+- edge_noise named its results by plot (dc1, noise1), which do not keep their numbers
+  inside signoff's runs, and its .noise saved nothing because the deck's save list held no
+  noise vectors. The deck now writes each result into the constants plot, deletes the
+  save list before the noise runs and returns with setplot previous.
 - CI went over its 200 CPU minutes (201.5) with the header and DAC decks in make blocks,
   and exited 1 because its log printer failed on decks without a post log. Those decks now
   run in make block-decks outside CI (191.5 CPU minutes), and the printer reads a post log
