@@ -53,6 +53,15 @@ class Files(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.read_wrdata(CASES / "waves_cut.txt", ["v(loop)"])
 
+    def test_repeated_time_keeps_the_later_sample(self):
+        waves = measure.read_wrdata(CASES / "waves_repeated_time.txt", ["v(loop)"])
+        np.testing.assert_allclose(waves["time"], [0, 1e-9, 1.1e-9, 2e-9])
+        self.assertAlmostEqual(waves["v(loop)"][1], 0.1)
+
+    def test_time_backwards(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_wrdata(CASES / "waves_backwards.txt", ["v(loop)"])
+
     def test_print_values(self):
         end = measure.read_print(CASES / "end_counter.txt")
         levels = [end[f"v(q{bit})[last]"] for bit in range(7, -1, -1)]

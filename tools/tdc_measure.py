@@ -40,8 +40,13 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path}: rows do not match the {len(header)} columns of the header")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: NaN or infinite sample")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not rise")
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+    # Steps below the printed precision (ten digits) repeat a time; the later sample stands.
+    data = data[np.append(steps > 0, True)]
+    if len(data) < 2:
+        raise MeasureError(f"{path}: fewer than two distinct times")
     return {name: data[:, header.index(name)] for name in ["time", *names]}
 
 
