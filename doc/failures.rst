@@ -160,13 +160,52 @@ at a 5 ps step were monotonic at ss in a development run, so part of the spread 
 one-lap measurement at 10 ps. A smaller unit at ss (the step follows the plain gate, which
 is 1.6 times slower there) and a finer step in the deck are the next changes. This is open.
 
-The count moves with the maximum step
+The count moved with the maximum step
 -------------------------------------
 
-convert at tt with a 5 ps step counts 94, 46 and 6 against 96, 46 and 6 at 10 ps, so N for
-2 ns moves by 2.1%, against the 1% that the plan asks of the step. The model's short runs
-share the step, so the offset is common to model and transistors, but it is twice the aim.
-This is open.
+convert at tt with gear and a 5 ps step counted 94, 46 and 6 against 96, 46 and 6 at
+10 ps, so N for 2 ns moved by 2.1%, against the 1% that the plan allows. The settings
+study (``make settings-study``) ran the 2 ns whole-macro conversion and the model's short
+runs at one code (16 at tt, 19 at ff_1p32V_0C, the corner with the fastest edges) under
+each setting. CPU seconds are for the 2 ns conversion and the short runs together, taken
+with five to eight other runs on the machine's eight cores, so they compare with each
+other rather than with a quiet machine.
+
++---------------+----------------------------+----------------------------+
+| method,       | tt_1p20V_27C               | ff_1p32V_0C                |
+| reltol, step  | N, model, alpha ps, CPU s  | N, model, alpha ps, CPU s  |
++===============+============================+============================+
+| gear 1e-4 10  | 96, 95.1, 21.090, 695      | 87, 88.8, 23.187, 748      |
++---------------+----------------------------+----------------------------+
+| gear 1e-4 5   | 94, 94.3, 21.407, 1009     | 87, 86.7, 23.271, 784      |
++---------------+----------------------------+----------------------------+
+| gear 1e-4 2.5 | 94, 94.2, 21.435, 2079     | 87, 86.6, 23.300, 1495     |
++---------------+----------------------------+----------------------------+
+| trap 1e-4 10  | 94, 94.4, 21.437, 703      | 87, 87.0, 23.220, 505      |
++---------------+----------------------------+----------------------------+
+| trap 1e-4 5   | 94, 94.2, 21.430, 1100     | 87, 86.7, 23.287, 875      |
++---------------+----------------------------+----------------------------+
+| trap 1e-4 2.5 | 94, 94.2, 21.442, not kept | 87, 86.6, 23.306, not kept |
++---------------+----------------------------+----------------------------+
+| gear 1e-3 10  | 95, 95.2, 21.108, 606      | 88, 88.5, 23.011, 465      |
++---------------+----------------------------+----------------------------+
+| trap 1e-3 10  | 94, 94.4, 21.307, 666      | 87, 86.9, 23.322, 445      |
++---------------+----------------------------+----------------------------+
+
+The first-lap widening of the 2 ns pulse was 253 to 258 ps at tt and 192 to 197 ps at
+ff_1p32V_0C under every setting, and its departure at 0.2 ns -14.7 to -16.2 ps, so the
+step's error was in alpha over every lap, not in the entry. Gear at 10 ps loses about
+1.6% of alpha at tt, and with reltol 1e-3 alpha moves by 0.6 to 0.9% at either method.
+Trap with reltol 1e-4 at 10 ps counts the same N as every 2.5 ps run at both corners, with
+alpha within 0.03% of trap at 2.5 ps at tt and 0.4% at ff_1p32V_0C, at the cost of gear at
+10 ps. It is the shared setting (benches/ring_settings.spice) of convert, its short runs,
+energy, trim_step and the dither deck. The trap runs at 2.5 ps first failed in their
+analysis, because steps shorter than the ten printed digits repeat a time in the waveform
+file; the reader now keeps the later sample of a repeated time, and those two rows were
+analysed again from their waveforms, so their CPU time was not kept. ``make half-step``
+(convert at 5 ps, trap) then counts 94 at tt (code 16) and 93 at ff_1p32V_0C (code 20),
+the same N as convert at 10 ps at the same codes. No run at any corner stopped on
+"timestep too small".
 
 Trim range off centre
 ---------------------
