@@ -189,7 +189,7 @@ plan by a second reader yet.
        (convert). The circuit change (decoupling behind the header and a stretcher that
        follows the supply less) is the next step.
      - convert prints entry_ps at 2, 1 and 0.2 ns and entry_departure_ps at every corner
-       (-14.9 to -16.2 ps, schematic). The departure is still over its 5 ps budget (listed).
+       (-14.9 to -17.6 ps, schematic). The departure is still over its 5 ps budget (listed).
    * - R24
      - One DAC step moves N by 18.7 and 19.9% at the ss corners, and a reach of 4 sigma
        and a 15% step cannot both fit in five binary bits as the DAC is sized.
@@ -206,8 +206,9 @@ plan by a second reader yet.
      - The settings study (gear and trap at 10, 5 and 2.5 ps, reltol 1e-3 and 1e-4, at tt
        and ff_1p32V_0C) chose trap at 10 ps with reltol 1e-4, shared by convert, its short
        runs, energy and trim_step through benches/ring_settings.spice.
-     - ``make settings-study`` (table in design failures); ``make half-step`` at tt and
-       ff_1p32V_0C.
+     - ``make settings-study`` (table in design failures). ``make half-step`` counts the
+       same 94 at tt and one count less at ff_1p32V_0C (93 against 94, 1.06%, with alpha
+       0.4% apart), which is listed.
    * - R26
      - CI had no room left: 191.5 CPU minutes before the drawn ring, the model and the
        logic flow.
@@ -216,14 +217,17 @@ plan by a second reader yet.
        signoff's -j at the core count, wake to 2 us, fewer ring_hold runs, dither and
        admission at tt and the slowest corner in CI (all five in ``make blocks-all``), and
        the edge noise deck outside CI.
-     - CI's log prints the CPU minutes of each part.
+     - CI's log prints the CPU minutes of each part: 111.6 in all in the last run
+       (signoff run 103.2, make blocks 7.6, make dac-spread 0.6), 20 minutes of wall time
+       on 8 cores. That leaves 8.6 CPU minutes of the schematic part's 120 for the
+       extracted ring, which is little.
    * - R27
      - convert's model took T_off from the whole-macro 0.2 ns count and predicted the 2 ns
        count from it, so model_agreement judged a fit, not a model.
      - serious
      - The model's alpha, entry and end come from short runs alone (a few laps of 2 and
        1 ns, the whole life of a 0.2 ns pulse), counted on the lap map.
-     - convert's model_error_pct at every corner.
+     - convert's model_error_pct at every corner: 0.09 to 1.8% (schematic), met.
    * - R28
      - A dither unit set by a plain gate cannot hold s inside alpha/12 to alpha/4.5 over
        the corners.

@@ -103,7 +103,7 @@ linear in width only.
 convert now prints the widening of the first lap at each width from its short runs, and
 its departure at 0.2 ns from the line through 1 and 2 ns. With the shared settings (trap,
 10 ps) the entry is 256, 210 and 158 ps at tt and the departure -15.5 ps; it is -14.9 to
--16.2 ps at every corner, against the 5 ps that the plan allows. The model carries the
+-17.6 ps over the corners, against the 5 ps that the plan allows. The model carries the
 entry at each width, so model_agreement no longer suffers from it, but the corrected
 error will. The circuit change (decoupling behind the header and a stretcher that follows
 the supply less) is open.
@@ -123,8 +123,9 @@ until it is as narrow as the 0.2 ns pulse was on its third lap, and from there i
 A first cut of the lap map interpolated alpha(W) down to the 0.2 ns pulse's own laps
 (27 ps a lap at 0.29 ns, against 21.5 ps at 1.1 and 2.2 ns) and predicted 90.3 laps at
 tt where the transistors count 94, because the shrink only speeds up below about 0.4 ns.
-alpha(W) is now flat below the 1 ns point, and the model gives 94.4 at tt (0.4%) and
-91.8 against 92 at ff_1p32V_70C (0.2%).
+alpha(W) is now flat below the 1 ns point. In the CI run the model's 2 ns count is
+within 0.09 to 1.8% of the transistors' at every corner (94.4 against 94 at tt, 95.7
+against 94 at ss_1p08V_70C), against the 3% of model_agreement.
 
 Dither steps that grew with the level, and a dither that cut short pulses
 -------------------------------------------------------------------------
@@ -203,9 +204,13 @@ energy, trim_step and the dither deck. The trap runs at 2.5 ps first failed in t
 analysis, because steps shorter than the ten printed digits repeat a time in the waveform
 file; the reader now keeps the later sample of a repeated time, and those two rows were
 analysed again from their waveforms, so their CPU time was not kept. ``make half-step``
-(convert at 5 ps, trap) then counts 94 at tt (code 16) and 93 at ff_1p32V_0C (code 20),
-the same N as convert at 10 ps at the same codes. No run at any corner stopped on
-"timestep too small".
+(convert at 5 ps, trap) then counts 94 at tt (code 16), as convert does at 10 ps, and 93
+at ff_1p32V_0C (code 20), where convert at 10 ps counts 94. That is one count, 1.06%,
+against the 1% that the plan allows: alpha moved by 0.40% (21.659 to 21.746 ps) and the
+model's count, which is not rounded, by 0.49% (93.91 to 93.45), and that small move took
+the count across an integer. At N near 94 any such crossing is more than 1%, so the
+half-step figure is listed with its cause rather than read as met. No convert run at any
+corner stopped on "timestep too small" in the CI run.
 
 Trim range off centre
 ---------------------
@@ -303,6 +308,28 @@ first 2 ns. The wake bench sees the same spurious lap, and busy high for 18 to 2
 is released. No conversion is affected, because the counter is cleared before every
 conversion and arm comes later, but a deck must hold clear_n low and wait for busy to fall
 before it arms (the admission deck arms at 40 ns).
+
+CI had no room for the drawn ring, the model and the logic
+----------------------------------------------------------
+
+CI took 191.5 CPU minutes on a quiet machine and 247.5 on a loaded one before the drawn
+ring, the model, the spread bench and the logic flow, against 200 in all. signoff ran a
+job a core and convert ran two ngspice processes of its own in each, so up to 16 ran on 8
+cores, and the same runs cost about a third more CPU. trim_step simulated all 32 codes
+(478 to 661 CPU s a corner), and dither and admission ran at every corner.
+
+convert and energy now run one ngspice process at a time, and signoff's -j is the core
+count. trim_step runs codes 0 and 31 and walks from the supply's trimmed code across N 75
+to 125 (7 to 11 codes, 147 to 205 CPU s), ring_hold searches its width grid from 2.6 ns
+(two to four runs), wake stops at 2 us, energy stops at the end of its slot, and
+admission counts with the d_cosim counter at a 30 ps step. dither and admission run at tt
+and ss_1p08V_70C in CI and at every corner in ``make blocks-all``, and the edge noise deck
+runs in ``make edge-noise`` outside CI. The last CI run took 111.6 CPU minutes and 20
+minutes of wall time: signoff run 103.2, of which convert is 67 (the three whole-macro
+conversions, which the specification asks for at every corner, are 51), make blocks 7.6
+and make dac-spread 0.6. Only 8.6 minutes of the 120 for the schematic-level part are
+left for the extracted ring, so the next room must come from convert itself, for example
+the trim search's runs once the production trim on the model chooses the code.
 
 Bench failures met while the benches were brought up
 ----------------------------------------------------

@@ -29,46 +29,64 @@ Any fixed offset cancels in the two-point correction with Tref and Tref/2.
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), from the last CI run of `signoff run
-signoff/tdc.toml` and `make blocks`, and the named make targets. CPU seconds depend on the machine's load. "Spec" is
-the specification's limit, "plan" a budget of the design plan.
+Figures from the schematic (no layout is drawn yet). Unless a make target is named, they
+come from the last CI run (`signoff run signoff/tdc.toml`, `make blocks` and `make
+dac-spread`). "Spec" is the specification's limit, "plan" a budget of the design plan.
+Every run that gives N or feeds the model uses the same simulator settings (trap, reltol
+1e-4, 10 ps maximum step, in benches/ring_settings.spice), chosen by the settings study in
+doc/failures.rst.
 
 | Figure | Spec | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_70C | ff_1p32V_0C | ff_1p32V_70C |
 |---|---|---|---|---|---|---|
 | trim code (convert) | | 16 | 9 | 9 | 20 | 19 |
-| N for 2 ns (convert) | 80 to 120 | 96 | 90 | 94 | 93 | 92 |
+| N for 2 ns (convert) | 80 to 120 | 94 | 90 | 94 | 94 | 92 |
 | N for 1 ns, 0.2 ns (convert) | | 46, 6 | 42, 4 | 44, 5 | 46, 7 | 45, 7 |
-| LSB, ps (convert) | 17 to 25 | 20.0 | 20.8 | 20.0 | 21.3 | 21.3 |
-| 0.2 ns count off the two-point line (convert) | at most 3 | 0 | 0.4 | 1 | 1.4 | 0.4 |
-| predicted N for 2 ns against transistors, % (convert) | at most 3 | 5.2 | 5.6 | 4.3 | 4.3 | 4.3 |
-| T_off, input-referred, ps (convert) | at most 120 (plan) | 62 | 101 | 83 | 36 | 33 |
-| loop delay, ns (convert) | | 3.92 | 5.36 | 5.74 | 2.87 | 3.18 |
-| largest step in N between codes, % (trim_step) | at most 15 | 11.8 | 18.7 | 19.9 | 8.7 | 9.4 |
-| step across the 21.5 ps target, % (trim_step) | at most 8 (plan) | 9.2 | 16.0 | 16.2 | 6.3 | 8.9 |
-| alpha at codes 0 and 31, ps (trim_step) | | 83.7, 1.4 | 65.9, -15.3 | 65.5, -16.0 | 94.3, 9.9 | 93.8, 9.4 |
-| d(ln alpha)/d(vbias) at the trim point, 1/V (trim_step) | at most 20 (plan) | 13.7 | 21.0 | 20.7 | 12.3 | 12.7 |
+| LSB, ps (convert) | 17 to 25 | 20.8 | 20.8 | 20.0 | 20.8 | 21.3 |
+| 0.2 ns count off the two-point line (convert) | at most 3 | 1.6 | 0.4 | 1 | 0.6 | 0.4 |
+| model's count for 2 ns from short runs (convert) | | 94.4 | 91.3 | 95.7 | 93.9 | 91.8 |
+| model against transistors, % (convert) | at most 3 | 0.40 | 1.46 | 1.80 | 0.09 | 0.23 |
+| first-lap widening at 2, 1, 0.2 ns, ps (convert) | | 256, 210, 158 | 310, 257, 197 | 359, 305, 244 | 197, 159, 112 | 229, 189, 141 |
+| its departure at 0.2 ns from the line, ps (convert) | at most 5 (plan) | -15.5 | -17.6 | -16.9 | -16.1 | -14.9 |
+| T_off from the 0.2 ns short run, ps (convert) | at most 120 (plan) | 61 | 101 | 83 | 38 | 34 |
+| loop delay, ns (convert) | | 3.91 | 5.35 | 5.73 | 2.86 | 3.17 |
+| largest step in N between codes, % (trim_step) | at most 15 | 10.6 | 18.5 | 18.9 | 7.9 | 8.6 |
+| step across the 21.5 ps target, % (trim_step) | at most 8 (plan) | 10.3 | 16.6 | 15.6 | 7.9 | 6.2 |
+| alpha at codes 0 and 31, ps (trim_step) | | 84.0, 1.5 | 66.0, -15.6 | 65.5, -16.1 | 93.7, 9.6 | 93.9, 9.0 |
+| d(ln alpha)/d(vbias) at the trim point, 1/V (trim_step) | at most 20 (plan) | -14.6 | -21.0 | -20.9 | -12.7 | -10.5 |
 | widest pulse held for a lap at code 31, ns (ring_hold) | at least 2.2 | 3.0 | 3.0 | 3.0 | 2.4 | 2.6 |
 | 2.6 ns pulse: loop locked, busy high (ring_hold) | | no, yes | no, yes | no, yes | yes, yes | no, yes |
 | pd release to ready, ns (wake) | at most 1000 | 638 | 831 | 811 | 735 | 793 |
-| dither step, ps, and s/alpha (dither) | alpha/12 to alpha/4.5 (plan) | 3.0, 0.14 | 4.2, 0.19 | 5.4, 0.26 | 2.1, 0.09 | 2.2, 0.10 |
-| references' mean against level 4, LSB (dither) | at most 0.05 (plan) | 0.015 | 0.089 | 0.068 | 0.007 | 0.002 |
-| admission cases failed of 4 (admission) | | 0 | 0 | 0 | 0 | 0 |
-| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 396 | 483 | 522 | 441 | 361 |
+| dither step, ps, and s/alpha (dither, `make blocks-all`) | alpha/12 to alpha/4.5 (plan) | 3.1, 0.14 | 4.1, 0.19 | 5.4, 0.26 | 2.1, 0.09 | 2.2, 0.10 |
+| references' mean against level 4, LSB (dither, `make blocks-all`) | at most 0.05 (plan) | 0.015 | 0.086 | 0.070 | 0.005 | 0.003 |
+| admission cases failed of 4 (admission, `make blocks-all`) | | 0 | 0 | 0 | 0 | 0 |
+| random error estimate from .noise, LSB (`make edge-noise`) | at most 0.5 | 0.40 | 0.53 | 0.67 | 0.23 | 0.31 |
+| DAC on 8 mismatch samples: monotonic, largest current step, % (`make dac-spread`) | | yes, 6.1 to 6.4 | yes, 6.1 to 6.4 | yes, 6.1 to 6.4 | yes, 6.1 to 6.4 | yes, 6.1 to 6.4 |
+| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 379 | 461 | 500 | 285 | 310 |
 
 | Figure | Spec | Result |
 |---|---|---|
-| energy of one 2 ns conversion at tt, arm to the end of the slot (energy) | at most 400 pJ | 318.9 pJ: macro 295.0, kit-cell counter 24.0 |
-| power-down current at ff_1p32V_70C (sleep) | at most 30 nA (stretch 10) | 14.5 nA, of which the counter's share of vdd_sw is 2.0 nA; iref pin 1 uV |
-| sigma of one element's shrink, 300 samples at tt (`make element-sigma`) | | 1.00 ps, so 5.7 ps a lap for 32 elements |
-| sigma of alpha, 16 macro samples at tt (`make sigma`) | 4.4 ps (plan) | 6.4 ps a lap |
-| N for 2 ns at tt with a 5 ps step (`make half-step`) | within 1% of 10 ps (plan) | 94 against 96, 2.1% |
+| energy of one 2 ns conversion at tt, arm to the end of the slot (energy) | at most 400 pJ | 313.8 pJ: macro 290.6, kit-cell counter 23.2 |
+| power-down current at ff_1p32V_70C (sleep) | at most 30 nA (stretch 10) | 14.5 nA |
+| sigma of one element's shrink, 300 samples at tt (`make element-sigma`, gear settings) | | 1.00 ps, so 5.7 ps a lap for 32 elements |
+| sigma of alpha, 16 macro samples at tt (`make sigma`, gear settings) | 4.4 ps (plan) | 6.4 ps a lap |
+| N for 2 ns at half the step, 5 ps (`make half-step`) | within 1% (plan) | 94 at tt as at 10 ps; 93 at ff_1p32V_0C against 94 (1.06%, alpha 0.4% apart) |
 
-The trim step misses at both slow corners and the predicted count misses at every corner;
-both are open and on the pending list (see doc/failures.rst). The dither is monotonic and
-inside its window at tt and ff but not at the slow corners. ring_hold sweeps 2.0 to 3.0 ns
-at code 31, so 3.0 means the whole sweep was held. The planted fault (edge devices left at
-the symbol's default length) turns ring_hold into a miss at every corner, and `signoff run`
-reports it caught. The last CI run took 36 minutes of wall time (the plan aims at 30) and 191.5 CPU minutes on 8 cores.
+The trim step misses at both slow corners, the first lap's departure misses its plan budget
+at every corner, the half-step count moves by one count at ff_1p32V_0C, and the edge-noise
+estimate is over 0.5 LSB at both slow corners; each is open and on the pending list (see
+doc/failures.rst). The dither is monotonic and inside its window at tt and ff but not at the
+slow corners. ring_hold searches its grid of widths from 2.6 ns at code 31, so 3.0 means
+that the widest width of the grid was held. The planted fault (edge devices left at the
+symbol's default length) turns ring_hold into a miss at tt and at both fast corners (the
+slow corners still hold 2.6 ns), and `signoff run` reports it caught. The dither and
+admission figures at ss_1p08V_0C, ff_1p32V_0C and ff_1p32V_70C come from `make
+blocks-all`, since CI runs those decks at tt and ss_1p08V_70C only.
+
+The last CI run took 20 minutes of wall time and 111.6 CPU minutes on 8 cores: 103.2 for
+`signoff run signoff/tdc.toml` (every bench at its corners and the planted fault), 7.6 for
+`make blocks`, 0.6 for `make dac-spread` and 0.2 for the build and the tests. The plan
+gives the schematic-level part 120 CPU minutes, so 8.6 are left for the slower extracted
+ring. convert, at 646 to 1,007 CPU s a corner, is 67 of the 103.
 
 ## Use
 
@@ -76,13 +94,23 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `make convert` | builds the netlists and the counter, then converts a 2 ns, a 1 ns and a 0.2 ns pulse with the whole macro at tt_1p20V_27C (about 12 CPU minutes) |
+| `make convert` | builds the netlists and the counter, then converts a 2 ns, a 1 ns and a 0.2 ns pulse with the whole macro at tt_1p20V_27C (about 15 CPU minutes) |
 | `make test` | builds everything and passes the tests: the measurement code's unit tests and the lap counter's RTL test |
 
-`make sigma` runs 16 mismatch samples of alpha at a fixed code, `make element-sigma` 300
-samples of one element, `make half-step` convert at half the maximum step, and `make
-blocks` the dither and admission decks at every corner (both in CI), and `make block-decks`
-the header and DAC decks alone, outside CI. `.ci/run` is the CI job.
+Other targets run benches that CI does not, or not at every corner:
+
+| Target | What it runs |
+|---|---|
+| `make blocks` | dither and admission at tt and ss_1p08V_70C (in CI) |
+| `make blocks-all` | dither and admission at every corner |
+| `make dac-spread` | the DAC's 32 levels on the 8 fixed mismatch samples at every corner (in CI) |
+| `make edge-noise` | the random error estimate from .noise at every corner |
+| `make settings-study` | the 2 ns conversion and the short runs under each simulator setting at tt and ff_1p32V_0C (about 4 CPU hours) |
+| `make half-step` | convert at half the maximum step at tt and ff_1p32V_0C |
+| `make sigma`, `make element-sigma` | 16 mismatch samples of alpha at a fixed code, 300 samples of one element |
+| `make block-decks` | the header and DAC decks alone |
+
+`.ci/run` is the CI job.
 
 ## Sign-off
 
@@ -99,10 +127,10 @@ is on the pending list in signoff/pending, which CI prints.
 | xschem | leaf cells as schematics, and device symbols that carry junction areas |
 | spice | tdc_ring and tdc_macro above the leaf cells, and the lap counter's d_cosim wrapper |
 | rtl | lap counter and its testbench |
-| benches | ngspice decks, and the scripts of the convert and energy commands and of the ring_hold and trim_step decks |
-| tools | measurement code, the counter's synthesis script and the script that draws the bias DAC |
+| benches | ngspice decks, the shared simulator settings, and the scripts of the convert, energy and settings study commands and of the ring_hold, trim_step and edge_noise decks |
+| tools | measurement code, the lap map that convert's model counts on, the counter's synthesis script and the script that draws the bias DAC |
 | doc | design review and design failures |
-| tests | unit tests of the measurement code, their input cases, and the planted fault |
+| tests | unit tests of the measurement code and the lap map, their input cases, and the planted fault |
 | signoff | configuration, the locked limits and the pending list |
 
 Tools used: ngspice 45, xschem, Icarus Verilog, Yosys, Python 3 with numpy and scipy,
