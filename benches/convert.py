@@ -358,7 +358,7 @@ def main():
     setup = bench_setup("convert", options.jobs, settings_step_ps() / 2 if options.half_step else None)
 
     # Model from short runs alone
-    code, search_runs, tried, cpu_search = search(setup)
+    code, _, tried, cpu_search = search(setup)
     model, cpu_model = short_model(setup, code, tried[code])
     alpha, delay = model["alpha_ps"] * 1e-12, model["loop_delay_ns"] * 1e-9
 
