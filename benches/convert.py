@@ -292,21 +292,23 @@ def start_code(vdd):
 
 
 def search(setup):
-    """Trim search on short 2 ns runs. Returns the code, the runs and results by code, and their CPU seconds."""
-    tried, runs = {}, {}
+    """Trim search on short 2 ns runs. Returns the code, the results by code, and the runs' CPU seconds."""
+    tried, cpu = {}, 0.0
 
     def alpha_ps(code):
-        runs[code] = short_run(setup, code, "2ns")
-        tried[code] = result(setup, runs[code])
+        nonlocal cpu
+        run = short_run(setup, code, "2ns")
+        cpu += run.cpu_s
+        tried[code] = result(setup, run)
         alpha = measure.lap_slope(tried[code].widths)[0]
-        print(f"code {code}: alpha {alpha * 1e12:.3f} ps (2 ns), {runs[code].cpu_s:.0f} CPU s", file=sys.stderr, flush=True)
+        print(f"code {code}: alpha {alpha * 1e12:.3f} ps (2 ns), {run.cpu_s:.0f} CPU s", file=sys.stderr, flush=True)
         return alpha * 1e12
 
     # Starting from the code that trimmed the schematic at this supply saves runs at the
     # slow and fast corners; the search converges from any start.
     code, _ = measure.search_code(alpha_ps, start=start_code(setup.vdd))
     print(f"trim search: codes {sorted(tried)}")
-    return code, runs, tried, sum(run.cpu_s for run in runs.values())
+    return code, tried, cpu
 
 
 def short_model(setup, code, widest):
@@ -358,7 +360,7 @@ def main():
     setup = bench_setup("convert", options.jobs, settings_step_ps() / 2 if options.half_step else None)
 
     # Model from short runs alone
-    code, _, tried, cpu_search = search(setup)
+    code, tried, cpu_search = search(setup)
     model, cpu_model = short_model(setup, code, tried[code])
     alpha, delay = model["alpha_ps"] * 1e-12, model["loop_delay_ns"] * 1e-9
 

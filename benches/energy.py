@@ -71,7 +71,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args()
     setup = convert.bench_setup("energy", 1)
-    code, _, tried, cpu_trim = convert.search(setup)
+    code, tried, cpu_trim = convert.search(setup)
     alpha = measure.lap_slope(tried[code].widths)[0]
     delay = measure.loop_delay(tried[code].leading)
 
