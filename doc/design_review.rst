@@ -217,10 +217,10 @@ plan by a second reader yet.
        signoff's -j at the core count, wake to 2 us, fewer ring_hold runs, dither and
        admission at tt and the slowest corner in CI (all five in ``make blocks-all``), and
        the edge noise deck outside CI.
-     - CI's log prints the CPU minutes of each part: 111.6 in all in the last run
-       (signoff run 103.2, make blocks 7.6, make dac-spread 0.6), 20 minutes of wall time
-       on 8 cores. That leaves 8.6 CPU minutes of the schematic part's 120 for the
-       extracted ring, which is little.
+     - CI's log prints the CPU minutes of each part: 102.1 in all in the last run
+       (signoff run 94.1, make blocks 7.3, make dac-spread 0.6), 19 minutes of wall time
+       on 8 cores, and 111.6 in the run before it. That leaves 10 to 18 CPU minutes of
+       the schematic part's 120 for the extracted ring, which is little.
    * - R27
      - convert's model took T_off from the whole-macro 0.2 ns count and predicted the 2 ns
        count from it, so model_agreement judged a fit, not a model.

@@ -324,11 +324,11 @@ to 125 (7 to 11 codes, 147 to 205 CPU s), ring_hold searches its width grid from
 (two to four runs), wake stops at 2 us, energy stops at the end of its slot, and
 admission counts with the d_cosim counter at a 30 ps step. dither and admission run at tt
 and ss_1p08V_70C in CI and at every corner in ``make blocks-all``, and the edge noise deck
-runs in ``make edge-noise`` outside CI. The last CI run took 111.6 CPU minutes and 20
-minutes of wall time: signoff run 103.2, of which convert is 67 (the three whole-macro
-conversions, which the specification asks for at every corner, are 51), make blocks 7.6
-and make dac-spread 0.6. Only 8.6 minutes of the 120 for the schematic-level part are
-left for the extracted ring, so the next room must come from convert itself, for example
+runs in ``make edge-noise`` outside CI. The last CI run took 102.1 CPU minutes and 19
+minutes of wall time: signoff run 94.1, of which convert is 61 (the three whole-macro
+conversions, which the specification asks for at every corner, are 51), make blocks 7.3
+and make dac-spread 0.6; the run before it, with the same figures, took 111.6. Only 10 to
+18 minutes of the 120 for the schematic-level part are left for the extracted ring, so the next room must come from convert itself, for example
 the trim search's runs once the production trim on the model chooses the code.
 
 Bench failures met while the benches were brought up

@@ -61,7 +61,7 @@ doc/failures.rst.
 | admission cases failed of 4 (admission, `make blocks-all`) | | 0 | 0 | 0 | 0 | 0 |
 | random error estimate from .noise, LSB (`make edge-noise`) | at most 0.5 | 0.40 | 0.53 | 0.67 | 0.23 | 0.31 |
 | DAC on 8 mismatch samples: monotonic, largest current step, % (`make dac-spread`) | | yes, 6.1 to 6.4 | yes, 6.1 to 6.4 | yes, 6.1 to 6.4 | yes, 6.1 to 6.4 | yes, 6.1 to 6.4 |
-| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 379 | 461 | 500 | 285 | 310 |
+| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 359 | 443 | 484 | 275 | 292 |
 
 | Figure | Spec | Result |
 |---|---|---|
@@ -82,11 +82,12 @@ slow corners still hold 2.6 ns), and `signoff run` reports it caught. The dither
 admission figures at ss_1p08V_0C, ff_1p32V_0C and ff_1p32V_70C come from `make
 blocks-all`, since CI runs those decks at tt and ss_1p08V_70C only.
 
-The last CI run took 20 minutes of wall time and 111.6 CPU minutes on 8 cores: 103.2 for
-`signoff run signoff/tdc.toml` (every bench at its corners and the planted fault), 7.6 for
-`make blocks`, 0.6 for `make dac-spread` and 0.2 for the build and the tests. The plan
-gives the schematic-level part 120 CPU minutes, so 8.6 are left for the slower extracted
-ring. convert, at 646 to 1,007 CPU s a corner, is 67 of the 103.
+The last CI run took 19 minutes of wall time and 102.1 CPU minutes on 8 cores: 94.1 for
+`signoff run signoff/tdc.toml` (every bench at its corners and the planted fault), 7.3 for
+`make blocks`, 0.6 for `make dac-spread` and 0.1 for the build and the tests. The run
+before it, with the same figures, took 111.6, so the machine's load moves these by about
+10%. The plan gives the schematic-level part 120 CPU minutes, which leaves about 10 to 18
+for the slower extracted ring. convert, at 591 to 923 CPU s a corner, is 61 of the 94.
 
 ## Use
 
