@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/netlist/%.spice,$(SCHEMATICS))
 CORNER ?= tt_1p20V_27C
 
-.PHONY: all setup netlist convert signoff test sigma blocks blocks-all edge-noise dac-spread settings-study block-decks half-step element-sigma
+.PHONY: all setup netlist convert signoff test sigma blocks blocks-all edge-noise noise-check dac-spread settings-study block-decks half-step element-sigma
 all: setup netlist cosim cells
 
 include mk/logic.mk
@@ -71,6 +71,12 @@ blocks-all: all
 # Edge noise from .noise at every corner, and the random error it gives at the trimmed code
 edge-noise: all
 	signoff sim signoff/tdc.toml edge_noise --corner $(CORNERS) -j $(JOBS) --out $(BUILD)/signoff/edge_noise
+
+# Seeded transient of a chain whose elements carry channel noise, beside edge_noise at the
+# same corners, then the table that compares the two
+noise-check: all
+	signoff sim signoff/tdc.toml noise_check edge_noise --corner tt_1p20V_27C,$(SLOWEST) -j 2 --out $(BUILD)/signoff/noise_check
+	$(PYTHON) tools/noise_report.py $(BUILD)/signoff/noise_check tt_1p20V_27C $(SLOWEST)
 
 # The DAC's 32 levels on the 8 fixed mismatch samples at every corner
 dac-spread: all

@@ -106,6 +106,7 @@ Other targets run benches that CI does not, or not at every corner:
 | `make blocks-all` | dither and admission at every corner |
 | `make dac-spread` | the DAC's 32 levels on the 8 fixed mismatch samples at every corner (in CI) |
 | `make edge-noise` | the random error estimate from .noise at every corner |
+| `make noise-check` | the seeded transient check of that estimate on a chain of eight noisy elements, beside edge_noise, at tt and ss_1p08V_70C (about 30 CPU minutes) |
 | `make settings-study` | the 2 ns conversion and the short runs under each simulator setting at tt and ff_1p32V_0C (about 4 CPU hours) |
 | `make half-step` | convert at half the maximum step at tt and ff_1p32V_0C |
 | `make sigma`, `make element-sigma` | 16 mismatch samples of alpha at a fixed code, 300 samples of one element |
@@ -128,8 +129,8 @@ is on the pending list in signoff/pending, which CI prints.
 | xschem | leaf cells as schematics, and device symbols that carry junction areas |
 | spice | tdc_ring and tdc_macro above the leaf cells, and the lap counter's d_cosim wrapper |
 | rtl | lap counter and its testbench |
-| benches | ngspice decks, the shared simulator settings, and the scripts of the convert, energy and settings study commands and of the ring_hold, trim_step and edge_noise decks |
-| tools | measurement code, the lap map that convert's model counts on, the counter's synthesis script and the script that draws the bias DAC |
+| benches | ngspice decks, the shared simulator settings, and the scripts of the convert, energy, settings study and noise check commands and of the ring_hold, trim_step and edge_noise decks |
+| tools | measurement code, the noise check's report, the lap map that convert's model counts on, the counter's synthesis script and the script that draws the bias DAC |
 | doc | design review and design failures |
 | tests | unit tests of the measurement code and the lap map, their input cases, and the planted fault |
 | signoff | configuration, the locked limits and the pending list |
