@@ -274,6 +274,80 @@ definition is a convention. The element's trade (edge current and node capacitan
 against energy, or a trim target up to about 23 ps to cut N) is the next circuit change,
 before the ring is drawn. This is open and listed under random_error.
 
+The edge-noise estimate against a seeded transient
+--------------------------------------------------
+
+Before the element is traded for noise, we checked the edge_noise method with a transient in
+which the devices do make noise. noise_check (``make noise-check``, outside CI) drives a 1 ns
+pulse through a 50 ohm source and two plain elements into eight noisy elements, loaded by two
+plain ones, on the real DAC at the trimmed code with vbias loaded like the ring. Eight
+elements give a width spread of 0.4 to 0.6 ps, a thousand times the simulator's own scatter,
+and keep a run near 70 CPU s. The noisy copy of the element is written at run time from
+build/netlist/tdc_shrink_cell.spice. Each MOS gets a 0 V source in series with its drain and
+a current across drain and source of ``c |Id|^(p/2) x(t)``, where x is a unit normal sequence from
+numpy's generator at a fixed seed, linear between samples 1 ps apart. Twelve seeds carry six
+pulses each, 2 ns apart, and each pulse's mean over the seeds is taken out before sigma is
+pooled (72 samples, 66 degrees of freedom, about 9% on sigma).
+
+c and p come from .noise. Each device alone, with its terminals held at the element's node
+voltages, gives its own drain-current noise density through the 0 V source and a noiseless
+CCVS. It is read at 10 GHz, where it is white (the 1 GHz value agrees within 4% for every
+device that conducts), so flicker noise is left out, since 1/tau is 14 to 30 GHz. c comes from
+the density at the stage's DC switching point and p from the transition where the device
+carries the most current. The edge devices give p = 0.58 to 0.62, near the square-law gm,
+so the noise follows gm rather than ``|Id|``. A density in proportion to ``|Id|`` sized at the
+switching point would put 2.3 to 2.8 times the .noise density on the driving devices at the
+crossings. The tails sit in triode and keep 4kT g_ds0 (4.4e-22 to 6.0e-22 A^2/Hz) whatever
+their current, so their p is 0.
+
+Two parts of the estimate are not in the transient. A current law cannot give an edge device
+at rest, in triode with no current, its 4kT g_ds0, so the node's rest noise that edge_noise
+adds (0.56 to 0.74 mV, about a fifth of the variance) is missing apart from the tails' share.
+The density of the edge devices also rises above 10 GHz (1.1 to 4 times in power at 100
+GHz), and the sequence stops near 300 GHz. The table therefore gives the prediction
+sqrt(8 sum sigma_t^2) in full, its transition part alone (the rest noise taken out of each
+sigma_v) and the width's with the band cut at 100 GHz.
+
++---------------------------------------------+----------------------+----------------------+
+| noise_check against edge_noise (schematic)  | tt_1p20V_27C         | ss_1p08V_70C         |
++=============================================+======================+======================+
+| width sigma, ps: measured                   | 0.387                | 0.623                |
++---------------------------------------------+----------------------+----------------------+
+| predicted (measured/predicted)              | 0.442 (0.88)         | 0.748 (0.83)         |
++---------------------------------------------+----------------------+----------------------+
+| transition part (measured/predicted)        | 0.394 (0.98)         | 0.672 (0.93)         |
++---------------------------------------------+----------------------+----------------------+
+| band cut at 100 GHz                         | 0.385                | 0.667                |
++---------------------------------------------+----------------------+----------------------+
+| leading edge, ps: measured, predicted       | 0.293, 0.314 (0.93)  | 0.490, 0.528 (0.93)  |
++---------------------------------------------+----------------------+----------------------+
+| trailing edge, ps: measured, predicted      | 0.256, 0.311 (0.82)  | 0.448, 0.529 (0.85)  |
++---------------------------------------------+----------------------+----------------------+
+| width scatter with the noise at zero, ps    | 0.0002               | 0.0006               |
++---------------------------------------------+----------------------+----------------------+
+| samples                                     | 72                   | 72                   |
++---------------------------------------------+----------------------+----------------------+
+| CPU of noise_check, minutes                 | 15.3                 | 15.4                 |
++---------------------------------------------+----------------------+----------------------+
+
+The runs use the shared settings (trap, reltol 1e-4) with a 1 ps maximum step. The
+sequences are pwl functions of B sources, which set no breakpoints. A voltage source's pwl
+or trrandom restarts the step at every sample (4.4 steps a ps on a test deck). A probe (one more
+sequence into 1 kohm and 20 fF) shows that the simulator injects 0.98 of the intended rms,
+and the run with the noise scaled to zero on the same settings moves the width by less than
+0.001 ps from pulse to pulse. The width entering the noisy elements spreads by 0.008 to
+0.015 ps.
+
+The transient lacks the rest noise and the band above about 300 GHz, so the prediction that
+it should meet lies roughly between the transition part and that part cut at 100 GHz (0.34
+to 0.39 ps at tt, 0.60 to 0.67 ps at ss_1p08V_70C). It measures 0.387 and 0.623 ps, inside
+both ranges, and 0.98 and 0.93 of the transition part, within its 9%. The 4 sin^2(pi f tau)
+weighting of a spectrum held at the crossing voltages therefore holds for noise that follows
+the device through the edge. The whole estimate is 1.14 to 1.20 times what the transient
+measures, by about the rest noise that the transient cannot carry. That rest noise is the
+node's kT/C and stays in the estimate, so edge_noise's figures (0.40 and 0.67 LSB) stand for
+the element's trade. Both figures are estimates sized from .noise.
+
 vbias moves during a conversion
 -------------------------------
 
@@ -363,6 +437,10 @@ Bench failures met while the benches were brought up
   inside signoff's runs, and its .noise saved nothing because the deck's save list held no
   noise vectors. The deck now writes each result into the constants plot, deletes the
   save list before the noise runs and returns with setplot previous.
+- noise_check stopped at ss_1p08V_70C on "timestep too small" at a tail's sense source
+  (one seed of eight) while the noise was written with sqrt(abs(Id) + floor), whose slope
+  jumps at zero current. It is now (Id^2 + floor^2) to the power p/4, smooth through zero,
+  and a law of power 0 has no current term.
 - CI went over its 200 CPU minutes (201.5) with the header and DAC decks in make blocks,
   and exited 1 because its log printer failed on decks without a post log. Those decks now
   run in make block-decks outside CI (191.5 CPU minutes), and the printer reads a post log

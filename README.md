@@ -60,6 +60,7 @@ doc/failures.rst.
 | references' mean against level 4, LSB (dither, `make blocks-all`) | at most 0.05 (plan) | 0.015 | 0.086 | 0.070 | 0.005 | 0.003 |
 | admission cases failed of 4 (admission, `make blocks-all`) | | 0 | 0 | 0 | 0 | 0 |
 | random error estimate from .noise, LSB (`make edge-noise`) | at most 0.5 | 0.40 | 0.53 | 0.67 | 0.23 | 0.31 |
+| width sigma after 8 noisy elements, seeded transient against that estimate, ps (`make noise-check`) | | 0.387 against 0.442 | | 0.623 against 0.748 | | |
 | DAC on 8 mismatch samples: monotonic, largest current step, % (`make dac-spread`) | | yes, 6.1 to 6.4 | yes, 6.1 to 6.4 | yes, 6.1 to 6.4 | yes, 6.1 to 6.4 | yes, 6.1 to 6.4 |
 | CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 359 | 443 | 484 | 275 | 292 |
 
@@ -74,7 +75,9 @@ doc/failures.rst.
 The trim step misses at both slow corners, the first lap's departure misses its plan budget
 at every corner, the half-step count moves by one count at ff_1p32V_0C, and the edge-noise
 estimate is over 0.5 LSB at both slow corners; each is open and on the pending list (see
-doc/failures.rst). The dither is monotonic and inside its window at tt and ff but not at the
+doc/failures.rst). The seeded transient of `make noise-check` measures 0.83 to 0.88 of the edge-noise
+estimate on eight elements, about the share of the rest noise that its noise law cannot carry
+(doc/failures.rst). The dither is monotonic and inside its window at tt and ff but not at the
 slow corners. ring_hold searches its grid of widths from 2.6 ns at code 31, so 3.0 means
 that the widest width of the grid was held. The planted fault (edge devices left at the
 symbol's default length) turns ring_hold into a miss at tt and at both fast corners (the
