@@ -159,7 +159,83 @@ with the references' mean within 0.015 LSB of level 4. At ss_1p08V_70C the step 
 mean there is 0.068 to 0.089 LSB off level 4 (0.05 allowed). The widths at the gate output
 at a 5 ps step were monotonic at ss in a development run, so part of the spread is the
 one-lap measurement at 10 ps. A smaller unit at ss (the step follows the plain gate, which
-is 1.6 times slower there) and a finer step in the deck are the next changes. This is open.
+is 1.6 times slower there) and a finer step in the deck were the next changes. The rppd
+dither below replaced this gate, and the next entry shows that the outliers came from the
+lap detector's operating point, not from the step.
+
+The rppd dither, and dither levels that started from a metastable detector
+--------------------------------------------------------------------------
+
+The unit delay now follows rppd and gate oxide instead of a gate. When admit_c rises,
+MD3 (4 um) pulls dither_pull low, and admit_slow_b follows through R1 (rppd, 0.5 by
+3.78 um, about 2.1 kohm at tt). MD3's on-resistance is 150 to 260 ohm from ff to ss, so
+R1 sets the time constant, and the node falls to the buffer's threshold, a fixed fraction
+of vdd. Each unit is an NMOS capacitor (0.2 by 0.6 um) with its gate on admit_slow_b and
+its source and drain on dth_b of its bit, so it loads the node only while its channel is
+held at vss. The series PMOS switches are gone. They passed a node falling towards vdd/2,
+where a PMOS at ss_1p08V_0C is nearly off, and their resistance was a gate's. The bit
+inverters are inv_1, inv_2, inv_4 and inv_8, so every unit sees the same source
+resistance. The trailing edge still leaves through admit_c alone, and only MD3 was
+widened on admit_c.
+
+Two sizings failed on the way (gate-only runs of tdc_inject with one element as load,
+gear at 2 ps, not the dither deck):
+
+- 0.6 by 0.3 um units, R1 at 3 kohm, MD3 at 2 um and the old 3/1 um buffer gave 4.6 ps
+  a step at tt and an admitted pulse 48 ps narrower than the plain gate's at level 4,
+  which adds as much to T_off. The fixed load on the node was worth 17 units, because a
+  short wide unit still shows 0.36 of its capacitance with its channel off. Long narrow
+  units, a smaller buffer (1.5/0.5 um) and a 0.5 um MF2 (admit_c always falls first, so
+  MF2 sets no edge) cut the fixed load.
+- MD3 at 2 um has 370 ohm at tt and 525 ohm at ss_1p08V_70C. Against the 1.7 kohm that
+  the smaller load needs, the driver was a fifth to a quarter of the time constant, and in
+  the first cut the step was 1.24 times larger at ss_1p08V_70C than at ff_1p32V_0C. MD3 is
+  now 4 um and R1 longer, and the ratio is 1.15.
+
+At the final sizing the gate-only runs give a step of 3.04 ps at tt, 2.91 and 3.09 ps at
+the ss corners and 2.68 ps at ff_1p32V_0C, falling by 3 to 10% from level 0 to 8. At tt
+with vdd at 1.14 V instead of 1.2 V the step moves by 1% (the plain gate's by 8%). At
+level 4 the admitted pulse is 9 ps wider than the plain gate's at tt, 28 ps wider at
+ss_1p08V_70C and 2.5 ps wider at ff_1p32V_0C, so T_off falls by as much. convert was not
+run again.
+
+The dither deck (signoff sim, schematic, shared trap settings at 10 ps, each supply's
+trimmed code) still fails at the slow corners, and not because of the dither. At every
+level where an offset left the line, the operating point had put the lap detector's
+one-shot half-way (pulse and pulse_b at 0.53 to 0.65 V, as in "The lap detector can start
+from a metastable operating point"). Its crowbar current drops vdd_sw by 1 to 9 mV, which
+slows the stretcher and moves both edges of admit_c by about 2.4 ps. The levels were found
+by printing the operating point at each level. Which ones start metastable changes with
+the netlist's device order and the corner. The plain gate's netlist starts metastable at
+level 5 at tt and at levels 2 and 5 at ss_1p08V_0C, which accounts for its outlier at tt
+and its negative step at ss_1p08V_0C. The rows marked held come from a diagnostic copy of
+the deck with ``.ic`` holding the detector's pulse low and pulse_b high. Every offset at
+the unaffected levels is the same to 0.01 ps with and without it.
+
++--------------+---------+-----------+-------------+--------------+-----------------+
+| corner       | step,   | s/alpha   | min step,   | mean error,  | metastable      |
+|              | ps      |           | ps          | LSB          | levels          |
++==============+=========+===========+=============+==============+=================+
+| tt_1p20V_27C | 3.07    | 0.144     | 2.90        | 0.004        | none            |
++--------------+---------+-----------+-------------+--------------+-----------------+
+| ss_1p08V_0C  | 3.20    | 0.148     | -1.20       | 0.022        | 7               |
+| (held)       | 2.99    | 0.138     | 2.90        | 0.002        |                 |
++--------------+---------+-----------+-------------+--------------+-----------------+
+| ss_1p08V_70C | 3.20    | 0.146     | -4.22       | 0.298        | 4               |
+| (held)       | 3.20    | 0.151     | 3.10        | 0.002        |                 |
++--------------+---------+-----------+-------------+--------------+-----------------+
+| ff_1p32V_0C  | 2.69    | 0.115     | 2.40        | 0.003        | none            |
++--------------+---------+-----------+-------------+--------------+-----------------+
+| ff_1p32V_70C | 2.53    | 0.113     | 1.55        | 0.002        | 2, 3            |
+| (held)       | 2.58    | 0.116     | 2.35        | 0.007        |                 |
++--------------+---------+-----------+-------------+--------------+-----------------+
+
+Held, s is alpha/8.7 to alpha/6.6 at every corner, inside alpha/12 to alpha/4.5, every
+step is at least 2.35 ps, and the references' mean is within 0.007 LSB of level 4. The
+admission deck passes every case at tt and ss_1p08V_70C (cases_failed 0). The deck must
+settle the detector before the pulse (as the admission deck does by arming at 40 ns), or
+hold it at the start, before its dither figures can be read at the slow corners. That
+change is open.
 
 The count moved with the maximum step
 -------------------------------------

@@ -167,189 +167,121 @@ C {ipin.sym} -200 -260 0 0 {name=pd0 lab=dth3}
 C {ipin.sym} -200 -230 0 0 {name=pd1 lab=dth2}
 C {ipin.sym} -200 -200 0 0 {name=pd2 lab=dth1}
 C {ipin.sym} -200 -170 0 0 {name=pd3 lab=dth0}
-T {dither: the leading edge waits for admit_dly, whose edge dth units of load on admit_slow_b delay by s each} 1700 180 0 0 0.25 0.25 {}
+T {dither: admit_c discharges admit_slow_b through R1, and every selected unit adds s to the rise of admit_dly} 1700 180 0 0 0.25 0.25 {}
 T {admit_dly falls long after admit_c (weak MD4), so the trailing edge leaves through admit_c alone} 1700 205 0 0 0.25 0.25 {}
-T {binary weights as 1, 2, 4 and 8 equal units of a PMOS switch and an NMOS gate capacitor, levels 0 to 8} 1700 230 0 0 0.25 0.25 {}
+T {bits of 1, 2, 4 and 8 units give levels 0 to 8, and a unit loads the node only while dth_b holds its channel at vss} 1700 230 0 0 0.25 0.25 {}
 C {lv_pmos.sym} 1700 300 0 0 {name=MD4 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 1720 270 0 1 {name=lMD4a lab=vdd}
 C {lab_pin.sym} 1680 300 0 0 {name=lMD4g lab=admit_c}
 C {lab_pin.sym} 1720 330 0 1 {name=lMD4c lab=admit_slow_b}
 C {lab_pin.sym} 1720 300 0 1 {name=lMD4b lab=vdd}
-C {lv_nmos.sym} 1700 420 0 0 {name=MD3 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.374p ad=0.374p ps=2.88u pd=2.88u}
-C {lab_pin.sym} 1720 390 0 1 {name=lMD3a lab=admit_slow_b}
+C {lv_nmos.sym} 1700 420 0 0 {name=MD3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1720 390 0 1 {name=lMD3a lab=dither_pull}
+T {R1 about ten times MD3's on-resistance, so s follows rppd and oxide} 1480 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 620 0 0 {name=R1 w=0.5e-6 l=3.78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 590 0 1 {name=lR1p lab=admit_slow_b}
+C {lab_pin.sym} 1560 650 0 1 {name=lR1m lab=dither_pull}
 C {lab_pin.sym} 1680 420 0 0 {name=lMD3g lab=admit_c}
 C {lab_pin.sym} 1720 450 0 1 {name=lMD3c lab=vss}
 C {lab_pin.sym} 1720 420 0 1 {name=lMD3b lab=vss}
-C {lv_pmos.sym} 1860 300 0 0 {name=MB2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lv_pmos.sym} 1860 300 0 0 {name=MB2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 1880 270 0 1 {name=lMB2a lab=vdd}
 C {lab_pin.sym} 1840 300 0 0 {name=lMB2g lab=admit_slow_b}
 C {lab_pin.sym} 1880 330 0 1 {name=lMB2c lab=admit_dly}
 C {lab_pin.sym} 1880 300 0 1 {name=lMB2b lab=vdd}
-C {lv_nmos.sym} 1860 420 0 0 {name=MB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {small buffer, to keep the fixed load on admit_slow_b low} 1840 480 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 1860 420 0 0 {name=MB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 1880 390 0 1 {name=lMB1a lab=admit_dly}
 C {lab_pin.sym} 1840 420 0 0 {name=lMB1g lab=admit_slow_b}
 C {lab_pin.sym} 1880 450 0 1 {name=lMB1c lab=vss}
 C {lab_pin.sym} 1880 420 0 1 {name=lMB1b lab=vss}
-C {lv_pmos.sym} 2120 420 0 0 {name=MW1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 2140 390 0 1 {name=lMW1a lab=admit_slow_b}
-C {lab_pin.sym} 2100 420 0 0 {name=lMW1g lab=dth_b0}
-C {lab_pin.sym} 2140 450 0 1 {name=lMW1c lab=dither1}
-C {lab_pin.sym} 2140 420 0 1 {name=lMW1b lab=vdd}
-C {lv_nmos.sym} 2120 560 0 0 {name=MC1 l=0.15u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 2140 530 0 1 {name=lMC1a lab=vss}
-C {lab_pin.sym} 2100 560 0 0 {name=lMC1g lab=dither1}
-C {lab_pin.sym} 2140 590 0 1 {name=lMC1c lab=vss}
+T {long and narrow units, so that the overlap loading the node at every level stays small} 2100 630 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 2120 560 0 0 {name=MC1 l=0.6u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.068p ad=0.068p ps=1.08u pd=1.08u}
+C {lab_pin.sym} 2140 530 0 1 {name=lMC1a lab=dth_b0}
+C {lab_pin.sym} 2100 560 0 0 {name=lMC1g lab=admit_slow_b}
+C {lab_pin.sym} 2140 590 0 1 {name=lMC1c lab=dth_b0}
 C {lab_pin.sym} 2140 560 0 1 {name=lMC1b lab=vss}
-C {lv_pmos.sym} 2240 420 0 0 {name=MW2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 2260 390 0 1 {name=lMW2a lab=admit_slow_b}
-C {lab_pin.sym} 2220 420 0 0 {name=lMW2g lab=dth_b1}
-C {lab_pin.sym} 2260 450 0 1 {name=lMW2c lab=dither2}
-C {lab_pin.sym} 2260 420 0 1 {name=lMW2b lab=vdd}
-C {lv_nmos.sym} 2240 560 0 0 {name=MC2 l=0.15u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 2260 530 0 1 {name=lMC2a lab=vss}
-C {lab_pin.sym} 2220 560 0 0 {name=lMC2g lab=dither2}
-C {lab_pin.sym} 2260 590 0 1 {name=lMC2c lab=vss}
+C {lv_nmos.sym} 2240 560 0 0 {name=MC2 l=0.6u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.068p ad=0.068p ps=1.08u pd=1.08u}
+C {lab_pin.sym} 2260 530 0 1 {name=lMC2a lab=dth_b1}
+C {lab_pin.sym} 2220 560 0 0 {name=lMC2g lab=admit_slow_b}
+C {lab_pin.sym} 2260 590 0 1 {name=lMC2c lab=dth_b1}
 C {lab_pin.sym} 2260 560 0 1 {name=lMC2b lab=vss}
-C {lv_pmos.sym} 2360 420 0 0 {name=MW3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 2380 390 0 1 {name=lMW3a lab=admit_slow_b}
-C {lab_pin.sym} 2340 420 0 0 {name=lMW3g lab=dth_b1}
-C {lab_pin.sym} 2380 450 0 1 {name=lMW3c lab=dither3}
-C {lab_pin.sym} 2380 420 0 1 {name=lMW3b lab=vdd}
-C {lv_nmos.sym} 2360 560 0 0 {name=MC3 l=0.15u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 2380 530 0 1 {name=lMC3a lab=vss}
-C {lab_pin.sym} 2340 560 0 0 {name=lMC3g lab=dither3}
-C {lab_pin.sym} 2380 590 0 1 {name=lMC3c lab=vss}
+C {lv_nmos.sym} 2360 560 0 0 {name=MC3 l=0.6u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.068p ad=0.068p ps=1.08u pd=1.08u}
+C {lab_pin.sym} 2380 530 0 1 {name=lMC3a lab=dth_b1}
+C {lab_pin.sym} 2340 560 0 0 {name=lMC3g lab=admit_slow_b}
+C {lab_pin.sym} 2380 590 0 1 {name=lMC3c lab=dth_b1}
 C {lab_pin.sym} 2380 560 0 1 {name=lMC3b lab=vss}
-C {lv_pmos.sym} 2480 420 0 0 {name=MW4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 2500 390 0 1 {name=lMW4a lab=admit_slow_b}
-C {lab_pin.sym} 2460 420 0 0 {name=lMW4g lab=dth_b2}
-C {lab_pin.sym} 2500 450 0 1 {name=lMW4c lab=dither4}
-C {lab_pin.sym} 2500 420 0 1 {name=lMW4b lab=vdd}
-C {lv_nmos.sym} 2480 560 0 0 {name=MC4 l=0.15u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 2500 530 0 1 {name=lMC4a lab=vss}
-C {lab_pin.sym} 2460 560 0 0 {name=lMC4g lab=dither4}
-C {lab_pin.sym} 2500 590 0 1 {name=lMC4c lab=vss}
+C {lv_nmos.sym} 2480 560 0 0 {name=MC4 l=0.6u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.068p ad=0.068p ps=1.08u pd=1.08u}
+C {lab_pin.sym} 2500 530 0 1 {name=lMC4a lab=dth_b2}
+C {lab_pin.sym} 2460 560 0 0 {name=lMC4g lab=admit_slow_b}
+C {lab_pin.sym} 2500 590 0 1 {name=lMC4c lab=dth_b2}
 C {lab_pin.sym} 2500 560 0 1 {name=lMC4b lab=vss}
-C {lv_pmos.sym} 2600 420 0 0 {name=MW5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 2620 390 0 1 {name=lMW5a lab=admit_slow_b}
-C {lab_pin.sym} 2580 420 0 0 {name=lMW5g lab=dth_b2}
-C {lab_pin.sym} 2620 450 0 1 {name=lMW5c lab=dither5}
-C {lab_pin.sym} 2620 420 0 1 {name=lMW5b lab=vdd}
-C {lv_nmos.sym} 2600 560 0 0 {name=MC5 l=0.15u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 2620 530 0 1 {name=lMC5a lab=vss}
-C {lab_pin.sym} 2580 560 0 0 {name=lMC5g lab=dither5}
-C {lab_pin.sym} 2620 590 0 1 {name=lMC5c lab=vss}
+C {lv_nmos.sym} 2600 560 0 0 {name=MC5 l=0.6u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.068p ad=0.068p ps=1.08u pd=1.08u}
+C {lab_pin.sym} 2620 530 0 1 {name=lMC5a lab=dth_b2}
+C {lab_pin.sym} 2580 560 0 0 {name=lMC5g lab=admit_slow_b}
+C {lab_pin.sym} 2620 590 0 1 {name=lMC5c lab=dth_b2}
 C {lab_pin.sym} 2620 560 0 1 {name=lMC5b lab=vss}
-C {lv_pmos.sym} 2720 420 0 0 {name=MW6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 2740 390 0 1 {name=lMW6a lab=admit_slow_b}
-C {lab_pin.sym} 2700 420 0 0 {name=lMW6g lab=dth_b2}
-C {lab_pin.sym} 2740 450 0 1 {name=lMW6c lab=dither6}
-C {lab_pin.sym} 2740 420 0 1 {name=lMW6b lab=vdd}
-C {lv_nmos.sym} 2720 560 0 0 {name=MC6 l=0.15u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 2740 530 0 1 {name=lMC6a lab=vss}
-C {lab_pin.sym} 2700 560 0 0 {name=lMC6g lab=dither6}
-C {lab_pin.sym} 2740 590 0 1 {name=lMC6c lab=vss}
+C {lv_nmos.sym} 2720 560 0 0 {name=MC6 l=0.6u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.068p ad=0.068p ps=1.08u pd=1.08u}
+C {lab_pin.sym} 2740 530 0 1 {name=lMC6a lab=dth_b2}
+C {lab_pin.sym} 2700 560 0 0 {name=lMC6g lab=admit_slow_b}
+C {lab_pin.sym} 2740 590 0 1 {name=lMC6c lab=dth_b2}
 C {lab_pin.sym} 2740 560 0 1 {name=lMC6b lab=vss}
-C {lv_pmos.sym} 2840 420 0 0 {name=MW7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 2860 390 0 1 {name=lMW7a lab=admit_slow_b}
-C {lab_pin.sym} 2820 420 0 0 {name=lMW7g lab=dth_b2}
-C {lab_pin.sym} 2860 450 0 1 {name=lMW7c lab=dither7}
-C {lab_pin.sym} 2860 420 0 1 {name=lMW7b lab=vdd}
-C {lv_nmos.sym} 2840 560 0 0 {name=MC7 l=0.15u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 2860 530 0 1 {name=lMC7a lab=vss}
-C {lab_pin.sym} 2820 560 0 0 {name=lMC7g lab=dither7}
-C {lab_pin.sym} 2860 590 0 1 {name=lMC7c lab=vss}
+C {lv_nmos.sym} 2840 560 0 0 {name=MC7 l=0.6u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.068p ad=0.068p ps=1.08u pd=1.08u}
+C {lab_pin.sym} 2860 530 0 1 {name=lMC7a lab=dth_b2}
+C {lab_pin.sym} 2820 560 0 0 {name=lMC7g lab=admit_slow_b}
+C {lab_pin.sym} 2860 590 0 1 {name=lMC7c lab=dth_b2}
 C {lab_pin.sym} 2860 560 0 1 {name=lMC7b lab=vss}
-C {lv_pmos.sym} 2960 420 0 0 {name=MW8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 2980 390 0 1 {name=lMW8a lab=admit_slow_b}
-C {lab_pin.sym} 2940 420 0 0 {name=lMW8g lab=dth_b3}
-C {lab_pin.sym} 2980 450 0 1 {name=lMW8c lab=dither8}
-C {lab_pin.sym} 2980 420 0 1 {name=lMW8b lab=vdd}
-C {lv_nmos.sym} 2960 560 0 0 {name=MC8 l=0.15u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 2980 530 0 1 {name=lMC8a lab=vss}
-C {lab_pin.sym} 2940 560 0 0 {name=lMC8g lab=dither8}
-C {lab_pin.sym} 2980 590 0 1 {name=lMC8c lab=vss}
+C {lv_nmos.sym} 2960 560 0 0 {name=MC8 l=0.6u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.068p ad=0.068p ps=1.08u pd=1.08u}
+C {lab_pin.sym} 2980 530 0 1 {name=lMC8a lab=dth_b3}
+C {lab_pin.sym} 2940 560 0 0 {name=lMC8g lab=admit_slow_b}
+C {lab_pin.sym} 2980 590 0 1 {name=lMC8c lab=dth_b3}
 C {lab_pin.sym} 2980 560 0 1 {name=lMC8b lab=vss}
-C {lv_pmos.sym} 3080 420 0 0 {name=MW9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 3100 390 0 1 {name=lMW9a lab=admit_slow_b}
-C {lab_pin.sym} 3060 420 0 0 {name=lMW9g lab=dth_b3}
-C {lab_pin.sym} 3100 450 0 1 {name=lMW9c lab=dither9}
-C {lab_pin.sym} 3100 420 0 1 {name=lMW9b lab=vdd}
-C {lv_nmos.sym} 3080 560 0 0 {name=MC9 l=0.15u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 3100 530 0 1 {name=lMC9a lab=vss}
-C {lab_pin.sym} 3060 560 0 0 {name=lMC9g lab=dither9}
-C {lab_pin.sym} 3100 590 0 1 {name=lMC9c lab=vss}
+C {lv_nmos.sym} 3080 560 0 0 {name=MC9 l=0.6u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.068p ad=0.068p ps=1.08u pd=1.08u}
+C {lab_pin.sym} 3100 530 0 1 {name=lMC9a lab=dth_b3}
+C {lab_pin.sym} 3060 560 0 0 {name=lMC9g lab=admit_slow_b}
+C {lab_pin.sym} 3100 590 0 1 {name=lMC9c lab=dth_b3}
 C {lab_pin.sym} 3100 560 0 1 {name=lMC9b lab=vss}
-C {lv_pmos.sym} 3200 420 0 0 {name=MW10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 3220 390 0 1 {name=lMW10a lab=admit_slow_b}
-C {lab_pin.sym} 3180 420 0 0 {name=lMW10g lab=dth_b3}
-C {lab_pin.sym} 3220 450 0 1 {name=lMW10c lab=dither10}
-C {lab_pin.sym} 3220 420 0 1 {name=lMW10b lab=vdd}
-C {lv_nmos.sym} 3200 560 0 0 {name=MC10 l=0.15u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 3220 530 0 1 {name=lMC10a lab=vss}
-C {lab_pin.sym} 3180 560 0 0 {name=lMC10g lab=dither10}
-C {lab_pin.sym} 3220 590 0 1 {name=lMC10c lab=vss}
+C {lv_nmos.sym} 3200 560 0 0 {name=MC10 l=0.6u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.068p ad=0.068p ps=1.08u pd=1.08u}
+C {lab_pin.sym} 3220 530 0 1 {name=lMC10a lab=dth_b3}
+C {lab_pin.sym} 3180 560 0 0 {name=lMC10g lab=admit_slow_b}
+C {lab_pin.sym} 3220 590 0 1 {name=lMC10c lab=dth_b3}
 C {lab_pin.sym} 3220 560 0 1 {name=lMC10b lab=vss}
-C {lv_pmos.sym} 3320 420 0 0 {name=MW11 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 3340 390 0 1 {name=lMW11a lab=admit_slow_b}
-C {lab_pin.sym} 3300 420 0 0 {name=lMW11g lab=dth_b3}
-C {lab_pin.sym} 3340 450 0 1 {name=lMW11c lab=dither11}
-C {lab_pin.sym} 3340 420 0 1 {name=lMW11b lab=vdd}
-C {lv_nmos.sym} 3320 560 0 0 {name=MC11 l=0.15u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 3340 530 0 1 {name=lMC11a lab=vss}
-C {lab_pin.sym} 3300 560 0 0 {name=lMC11g lab=dither11}
-C {lab_pin.sym} 3340 590 0 1 {name=lMC11c lab=vss}
+C {lv_nmos.sym} 3320 560 0 0 {name=MC11 l=0.6u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.068p ad=0.068p ps=1.08u pd=1.08u}
+C {lab_pin.sym} 3340 530 0 1 {name=lMC11a lab=dth_b3}
+C {lab_pin.sym} 3300 560 0 0 {name=lMC11g lab=admit_slow_b}
+C {lab_pin.sym} 3340 590 0 1 {name=lMC11c lab=dth_b3}
 C {lab_pin.sym} 3340 560 0 1 {name=lMC11b lab=vss}
-C {lv_pmos.sym} 3440 420 0 0 {name=MW12 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 3460 390 0 1 {name=lMW12a lab=admit_slow_b}
-C {lab_pin.sym} 3420 420 0 0 {name=lMW12g lab=dth_b3}
-C {lab_pin.sym} 3460 450 0 1 {name=lMW12c lab=dither12}
-C {lab_pin.sym} 3460 420 0 1 {name=lMW12b lab=vdd}
-C {lv_nmos.sym} 3440 560 0 0 {name=MC12 l=0.15u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 3460 530 0 1 {name=lMC12a lab=vss}
-C {lab_pin.sym} 3420 560 0 0 {name=lMC12g lab=dither12}
-C {lab_pin.sym} 3460 590 0 1 {name=lMC12c lab=vss}
+C {lv_nmos.sym} 3440 560 0 0 {name=MC12 l=0.6u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.068p ad=0.068p ps=1.08u pd=1.08u}
+C {lab_pin.sym} 3460 530 0 1 {name=lMC12a lab=dth_b3}
+C {lab_pin.sym} 3420 560 0 0 {name=lMC12g lab=admit_slow_b}
+C {lab_pin.sym} 3460 590 0 1 {name=lMC12c lab=dth_b3}
 C {lab_pin.sym} 3460 560 0 1 {name=lMC12b lab=vss}
-C {lv_pmos.sym} 3560 420 0 0 {name=MW13 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 3580 390 0 1 {name=lMW13a lab=admit_slow_b}
-C {lab_pin.sym} 3540 420 0 0 {name=lMW13g lab=dth_b3}
-C {lab_pin.sym} 3580 450 0 1 {name=lMW13c lab=dither13}
-C {lab_pin.sym} 3580 420 0 1 {name=lMW13b lab=vdd}
-C {lv_nmos.sym} 3560 560 0 0 {name=MC13 l=0.15u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 3580 530 0 1 {name=lMC13a lab=vss}
-C {lab_pin.sym} 3540 560 0 0 {name=lMC13g lab=dither13}
-C {lab_pin.sym} 3580 590 0 1 {name=lMC13c lab=vss}
+C {lv_nmos.sym} 3560 560 0 0 {name=MC13 l=0.6u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.068p ad=0.068p ps=1.08u pd=1.08u}
+C {lab_pin.sym} 3580 530 0 1 {name=lMC13a lab=dth_b3}
+C {lab_pin.sym} 3540 560 0 0 {name=lMC13g lab=admit_slow_b}
+C {lab_pin.sym} 3580 590 0 1 {name=lMC13c lab=dth_b3}
 C {lab_pin.sym} 3580 560 0 1 {name=lMC13b lab=vss}
-C {lv_pmos.sym} 3680 420 0 0 {name=MW14 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 3700 390 0 1 {name=lMW14a lab=admit_slow_b}
-C {lab_pin.sym} 3660 420 0 0 {name=lMW14g lab=dth_b3}
-C {lab_pin.sym} 3700 450 0 1 {name=lMW14c lab=dither14}
-C {lab_pin.sym} 3700 420 0 1 {name=lMW14b lab=vdd}
-C {lv_nmos.sym} 3680 560 0 0 {name=MC14 l=0.15u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 3700 530 0 1 {name=lMC14a lab=vss}
-C {lab_pin.sym} 3660 560 0 0 {name=lMC14g lab=dither14}
-C {lab_pin.sym} 3700 590 0 1 {name=lMC14c lab=vss}
+C {lv_nmos.sym} 3680 560 0 0 {name=MC14 l=0.6u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.068p ad=0.068p ps=1.08u pd=1.08u}
+C {lab_pin.sym} 3700 530 0 1 {name=lMC14a lab=dth_b3}
+C {lab_pin.sym} 3660 560 0 0 {name=lMC14g lab=admit_slow_b}
+C {lab_pin.sym} 3700 590 0 1 {name=lMC14c lab=dth_b3}
 C {lab_pin.sym} 3700 560 0 1 {name=lMC14b lab=vss}
-C {lv_pmos.sym} 3800 420 0 0 {name=MW15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 3820 390 0 1 {name=lMW15a lab=admit_slow_b}
-C {lab_pin.sym} 3780 420 0 0 {name=lMW15g lab=dth_b3}
-C {lab_pin.sym} 3820 450 0 1 {name=lMW15c lab=dither15}
-C {lab_pin.sym} 3820 420 0 1 {name=lMW15b lab=vdd}
-C {lv_nmos.sym} 3800 560 0 0 {name=MC15 l=0.15u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 3820 530 0 1 {name=lMC15a lab=vss}
-C {lab_pin.sym} 3780 560 0 0 {name=lMC15g lab=dither15}
-C {lab_pin.sym} 3820 590 0 1 {name=lMC15c lab=vss}
+C {lv_nmos.sym} 3800 560 0 0 {name=MC15 l=0.6u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.068p ad=0.068p ps=1.08u pd=1.08u}
+C {lab_pin.sym} 3820 530 0 1 {name=lMC15a lab=dth_b3}
+C {lab_pin.sym} 3780 560 0 0 {name=lMC15g lab=admit_slow_b}
+C {lab_pin.sym} 3820 590 0 1 {name=lMC15c lab=dth_b3}
 C {lab_pin.sym} 3820 560 0 1 {name=lMC15b lab=vss}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1700 800 0 0 {name=x14 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1660 800 0 0 {name=ldi0 lab=dth0}
 C {lab_pin.sym} 1740 800 0 1 {name=ldo0 lab=dth_b0}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1860 800 0 0 {name=x15 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 1860 800 0 0 {name=x15 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1820 800 0 0 {name=ldi1 lab=dth1}
 C {lab_pin.sym} 1900 800 0 1 {name=ldo1 lab=dth_b1}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2020 800 0 0 {name=x16 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 2020 800 0 0 {name=x16 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1980 800 0 0 {name=ldi2 lab=dth2}
 C {lab_pin.sym} 2060 800 0 1 {name=ldo2 lab=dth_b2}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2180 800 0 0 {name=x17 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 2180 800 0 0 {name=x17 VDD=vdd VSS=vss prefix=sg13g2_}
+T {inverters sized with their bit, so every unit sees the same source resistance} 1660 850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2140 800 0 0 {name=ldi3 lab=dth3}
 C {lab_pin.sym} 2220 800 0 1 {name=ldo3 lab=dth_b3}
 C {lv_nmos.sym} 1340 420 0 0 {name=MS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -372,7 +304,7 @@ C {lab_pin.sym} 1720 870 0 1 {name=lMF1a lab=vdd}
 C {lab_pin.sym} 1680 900 0 0 {name=lMF1g lab=admit_c}
 C {lab_pin.sym} 1720 930 0 1 {name=lMF1c lab=admit_final_b}
 C {lab_pin.sym} 1720 900 0 1 {name=lMF1b lab=vdd}
-C {lv_pmos.sym} 1860 900 0 0 {name=MF2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lv_pmos.sym} 1860 900 0 0 {name=MF2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 1880 870 0 1 {name=lMF2a lab=vdd}
 C {lab_pin.sym} 1840 900 0 0 {name=lMF2g lab=admit_dly}
 C {lab_pin.sym} 1880 930 0 1 {name=lMF2c lab=admit_final_b}
