@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/netlist/%.spice,$(SCHEMATICS))
 CORNER ?= tt_1p20V_27C
 
-.PHONY: all setup netlist convert signoff test sigma blocks blocks-all edge-noise dac-spread settings-study block-decks half-step element-sigma
+.PHONY: all setup netlist convert signoff test sigma blocks blocks-all edge-noise dac-spread settings-study block-decks half-step element-sigma entry
 all: setup netlist cosim cells
 
 include mk/logic.mk
@@ -75,6 +75,11 @@ edge-noise: all
 # The DAC's 32 levels on the 8 fixed mismatch samples at every corner
 dac-spread: all
 	signoff sim signoff/tdc.toml dac_spread --corner $(CORNERS) --samples 8 -j $(JOBS) --out $(BUILD)/signoff/dac_spread
+
+# Convert's short runs alone at each corner's trimmed code: the first lap's widening, the
+# gate's part of it, and the loss of each lap of the 2 ns pulse
+entry: all
+	signoff sim signoff/tdc.toml convert_short --corner $(CORNERS) -j 2 --out $(BUILD)/signoff/entry
 
 # Convert's 2 ns conversion and short runs under each simulator setting, at tt and the
 # corner with the fastest edges

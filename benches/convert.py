@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Convert bench: trim on short runs, then whole-macro conversions of 2, 1 and 0.2 ns pulses at one corner."""
+"""Convert bench: trim on short runs, then whole-macro conversions of 2, 1 and 0.2 ns pulses at one corner.
+
+With --short-only it runs the model's short runs alone at a given code and prints the entry."""
 
 import argparse
 import math
@@ -8,7 +10,7 @@ import re
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -38,6 +40,9 @@ MACRO_PORTS = "VDD VSS pulse iref trim4 trim3 trim2 trim1 trim0 pd arm run dth3 
 PROBES = {"lap": "v(lap)", "busy": "v(busy)", "taken": "v(taken)",
           "loop": "v(xdut.loop)", "vbias": "v(xdut.vbias)", "vdd_sw": "v(vdd_sw)", "supply": "i(vsupply)"}
 
+# Codes that trimmed the schematic, for the short runs alone
+TRIMMED_CODES = {"tt_1p20V_27C": 16, "ss_1p08V_0C": 9, "ss_1p08V_70C": 9, "ff_1p32V_0C": 20, "ff_1p32V_70C": 19}
+
 
 def static_inputs(code):
     """Levels held through a conversion: powered up, trim bits of the code, dither at level 4."""
@@ -64,6 +69,7 @@ class Setup:
     step_ps: float
     # Options after the shared settings, for the settings study alone
     options: str = ""
+    probes: dict = field(default_factory=lambda: dict(PROBES))
 
     @property
     def half(self):
@@ -121,7 +127,7 @@ def device():
 
 def control(setup, run):
     bits = [f"v(q{bit})" for bit in range(7, -1, -1)]
-    saved = list(PROBES.values())
+    saved = list(setup.probes.values())
     if run.short and not run.life:
         # Stop when the counter reaches 6, after the last fit lap has gone past.
         stop = f"stop when v(q2) > {COUNTER_HIGH / 2:g} when v(q1) > {COUNTER_HIGH / 2:g}"
@@ -168,6 +174,10 @@ def write_deck(setup, run):
              f".include {setup.folder / 'lap_counter_cosim.spice'}", ""]
     lines += stimulus(setup, run) + device()
     lines += ["", "* counter", "xcounter lap clear_n q0 q1 q2 q3 q4 q5 q6 q7 vdd_sw 0 lap_counter_cosim"]
+
+    # The lap detector's one-shot also has an unstable balance point, which the operating
+    # point can land on (the run then starts with a stray lap), so its idle state is set here.
+    lines += [".ic v(xdut.xdetect.pulse)=0 v(lap)=0 v(xdut.xdetect.delay)=0"]
     lines += control(setup, run) + [".end"]
     (run.folder / "deck.sp").write_text("\n".join(lines) + "\n")
 
@@ -227,8 +237,8 @@ class Result:
 
 
 def result(setup, run):
-    raw = measure.read_wrdata(run.folder / "waves.txt", list(PROBES.values()))
-    waves = {role: raw[name] for role, name in PROBES.items()} | {"time": raw["time"]}
+    raw = measure.read_wrdata(run.folder / "waves.txt", list(setup.probes.values()))
+    waves = {role: raw[name] for role, name in setup.probes.items()} | {"time": raw["time"]}
     start = (run.pulse_ns - 1) * 1e-9
     settled = {role: waves[role][0] for role in ("loop", "lap", "busy", "taken")}
     if any(level > 0.1 * setup.vdd for level in settled.values()):
@@ -311,13 +321,16 @@ def search(setup):
     return code, tried, cpu
 
 
-def short_model(setup, code, widest):
+def short_model(setup, code, widest, kept=None):
     """The model's parameters from short runs of the macro at one code: a few laps of 2 ns (given)
-    and 1 ns pulses and the whole life of a 0.2 ns pulse. Returns its figures and the runs' CPU seconds."""
+    and 1 ns pulses and the whole life of a 0.2 ns pulse. Returns its figures and the runs' CPU seconds.
+    A dict given as kept receives the 1 ns and 0.2 ns runs and results by width."""
     delay = measure.loop_delay(widest.leading)
     middle_run, life = short_run(setup, code, "1ns"), life_run(setup, code, delay)
     middle, end = result(setup, middle_run), result(setup, life)
     shorts = {"2ns": widest, "1ns": middle, "0p2ns": end}
+    if kept is not None:
+        kept |= {"1ns": (middle_run, middle), "0p2ns": (life, end)}
     alpha = measure.lap_slope(widest.widths)[0]
 
     entries = {name: lap_map.entry_widening(WIDTHS_NS[name] * 1e-9, each.widths) for name, each in shorts.items()}
@@ -352,11 +365,53 @@ def whole_runs(setup, code, alpha, delay, names=tuple(WIDTHS_NS)):
     return runs, found
 
 
+def trimmed_code(corner):
+    if corner not in TRIMMED_CODES:
+        raise measure.MeasureError(f"no trimmed code for corner {corner!r}; give --code")
+    return TRIMMED_CODES[corner]
+
+
+def short_only(code):
+    """The model's short runs at one code, with the gate's stretch and each lap's loss of the 2 ns run."""
+    setup = bench_setup("convert_short", 1)
+    setup.probes["gate"] = "v(xdut.xring.stage0)"
+    start = (SHORT_PULSE_NS - 1) * 1e-9
+
+    widest_run = short_run(setup, code, "2ns")
+    widest = result(setup, widest_run)
+    kept = {"2ns": (widest_run, widest)}
+    model, _ = short_model(setup, code, widest, kept)
+
+    # Gate output on its first pass, before the loop closes
+    stretches = {}
+    for name, (run, found) in kept.items():
+        gate_widths = measure.lap_widths(found.waves["time"], found.waves["gate"], setup.half, after=start)[1]
+        stretches[name] = lap_map.entry_widening(WIDTHS_NS[name] * 1e-9, gate_widths)
+    elements = {name: model[f"entry_ps_{name}"] * 1e-12 - stretches[name] for name in stretches}
+
+    figures = {"code": code}
+    figures |= {name: value for name, value in model.items() if name.startswith(("entry_", "alpha", "loop", "t_off", "model_"))}
+    figures |= {f"gate_stretch_ps_{name}": value * 1e12 for name, value in stretches.items()}
+    figures["gate_departure_ps"] = lap_map.entry_departure(stretches) * 1e12
+    figures["elements_departure_ps"] = lap_map.entry_departure(elements) * 1e12
+    losses = lap_map.lap_losses(widest.widths)
+    figures |= {f"alpha_ps_lap{lap}": value * 1e12 for lap, value in enumerate(losses, 1)}
+    time, supply = widest.waves["time"], widest.waves["vdd_sw"]
+    figures |= {f"vdd_sw_lap{lap}": float(np.interp(edge, time, supply)) for lap, edge in enumerate(widest.leading, 1)}
+    figures |= {f"cpu_s_short_{name}": run.cpu_s for name, (run, _) in kept.items()}
+    print("\n".join(measure.figure_lines(figures)))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once")
     parser.add_argument("--half-step", action="store_true", help="half the maximum step of the shared settings")
+    parser.add_argument("--short-only", action="store_true", help="only the model's short runs, at --code")
+    parser.add_argument("--code", type=int, help="trim code of --short-only (default: the corner's trimmed code)")
     options = parser.parse_args()
+    if options.short_only:
+        short_only(options.code if options.code is not None else trimmed_code(os.environ.get("SIGNOFF_CORNER", "")))
+        return
     setup = bench_setup("convert", options.jobs, settings_step_ps() / 2 if options.half_step else None)
 
     # Model from short runs alone

@@ -108,6 +108,69 @@ entry at each width, so model_agreement no longer suffers from it, but the corre
 error will. The circuit change (decoupling behind the header and a stretcher that follows
 the supply less) is open.
 
+Decoupling cannot straighten the first lap, and the stretcher only takes part of it
+------------------------------------------------------------------------------------
+
+``make entry`` runs convert's short runs alone at each corner's trimmed code and splits
+the first-lap departure at 0.2 ns into the gate's part (the width at the gate output on
+the first pass) and the elements' part. All figures below come from it on the schematic
+(trap, 10 ps), unless a gate-alone deck is named. The two departures before the change
+that are not split come from the last CI run's convert.
+
++--------------+------------+----------------+-----------+----------------+
+| Corner       | Before, ps | Gate, elements | After, ps | Gate, elements |
++==============+============+================+===========+================+
+| tt_1p20V_27C | -15.5      | -7.4, -8.1     | -10.6     | -3.1, -7.5     |
++--------------+------------+----------------+-----------+----------------+
+| ss_1p08V_0C  | -17.6      | -11.9, -5.7    | -11.2     | -7.0, -4.2     |
++--------------+------------+----------------+-----------+----------------+
+| ss_1p08V_70C | -16.9      | not split      | -11.8     | -7.4, -4.4     |
++--------------+------------+----------------+-----------+----------------+
+| ff_1p32V_0C  | -16.1      | -5.2, -10.9    | -11.8     | -1.3, -10.5    |
++--------------+------------+----------------+-----------+----------------+
+| ff_1p32V_70C | -14.9      | not split      | -10.5     | -1.1, -9.3     |
++--------------+------------+----------------+-----------+----------------+
+
+The first try replaced the 6 pF NMOS capacitor on vdd_sw by a 100 pF PMOS one (8,000 um2).
+The departure fell to -4.3 ps at tt and -8.3 ps at ss_1p08V_0C, but vdd_sw was still
+falling through the fit laps (1.185 V at lap 1, 1.153 V at lap 5 at tt), and on a ramp the
+trailing edge of a wide pulse runs every lap on a lower supply than its leading edge. The
+2 ns pulse lost -15.0, -0.9, 7.7 and 13.3 ps on laps 1 to 4, alpha from laps 3 to 5 came
+out at 10.5 ps instead of 21.4 ps, and the model counted 139 for 2 ns. For the fit laps to
+move alpha by less than 0.1 ps, vdd_sw must drift less than about 10 uV/ns by lap 3, which
+at ff_1p32V_0C (lap 3 at about 9 ns) holds only for a time constant under about 1 ns. So
+the header keeps its 6 pF, and no decoupling can make the droop a straight ramp over the
+first lap. Removing the capacitor altogether gave -15.3 ps at tt (gate -8.7, elements
+-6.6), because the gate's own current and the ring's current still take about 0.5 ns to
+build up.
+
+The gate's part came from the stretch stages and from the admission NAND, the dither
+output NAND and the output NAND, which all run from vdd. On the recorded vdd_sw, a
+gate-alone deck with the stretch stages on an ideal stiff supply still gave -4.5, -7.4 and
+-3.2 ps at tt, ss_1p08V_0C and ff_1p32V_0C, so the gates outside the stretcher carry
+about 60% of it. The stretcher's slow stage (MS4) now runs from vdd_stretch, which is vdd
+through about 5 kohm into a 2 pF PMOS capacitor (160 um2, 10 ns). admit_late is charged
+from the drooped vdd and is let down through 4 kohm to the threshold of MS3 and MS4, which
+follows vdd_stretch. The stretch is now 195 to 202 ps at tt (171 to 183 before), 259 to
+272 ps at ss_1p08V_70C and 154 to 157 ps at ff_1p32V_0C. The model's count for 2 ns is 96
+at tt (94 before), inside the 83 to 97 that the trim accepts. ring_hold (2.4 ns at
+ff_1p32V_0C), energy (317.1 pJ at tt), wake (831 ns at ss_1p08V_0C) and sleep (14.5 nA at
+ff_1p32V_70C) are unchanged or within their limits.
+
+Two stretchers were dropped on the way. An RC stage of 23 kohm, whose trailing edge
+starts from the drooped vdd, bought about 1 ps of departure for every 100 ps of added
+stretch, and an RC stretch does not follow the corners, so at ss_1p08V_70C the 0.2 ns
+pulse lived 2 laps where the short model needs 4. A stage starved by an NMOS on arm (a
+level from the stiff supply) left admit_late floating while arm was low and sent a pulse
+into the ring when arm rose.
+
+The elements' part (-4 to -10.5 ps) is what the header's 0.5 ns droop does to the first
+elements and to the leading edge while the trailing edge enters, and neither the header
+nor the stretcher can remove it within the leakage and fit-lap limits. The departure is
+still over the 5 ps of the plan at every corner. The dither deck at ss_1p08V_70C, which
+reads one-lap widths, moved with this change (mean error 0.070 to 0.18 LSB, and two
+negative steps); the dither is being reworked separately.
+
 convert's model was fitted to the runs it was judged against
 ------------------------------------------------------------
 
@@ -308,6 +371,12 @@ first 2 ns. The wake bench sees the same spurious lap, and busy high for 18 to 2
 is released. No conversion is affected, because the counter is cleared before every
 conversion and arm comes later, but a deck must hold clear_n low and wait for busy to fall
 before it arms (the admission deck arms at 40 ns).
+
+convert's short runs arm at 3 ns, inside that window, and with the stretcher change the
+operating point landed half-way at ff_1p32V_0C and then at tt, so a stray lap held busy
+high across the conversion. convert's decks now start the one-shot idle with ``.ic`` on
+its pulse, lap and delay nodes. The admission deck at ss_1p08V_70C shows start_laps = 1
+again with the change, in no case's condition.
 
 CI had no room for the drawn ring, the model and the logic
 ----------------------------------------------------------

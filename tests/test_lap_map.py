@@ -61,6 +61,22 @@ class Shrink(unittest.TestCase):
             lap_map.shrink_points(ideal_laps(1e-9, 20 * PS, 3))
 
 
+class Losses(unittest.TestCase):
+    def test_each_lap(self):
+        # A pulse that widens on lap 1 to 2 and then loses 21.5 ps a lap
+        losses = lap_map.lap_losses([2250 * PS, 2260 * PS, 2238.5 * PS, 2217 * PS])
+        self.assertEqual(len(losses), 3)
+        self.assertAlmostEqual(losses[0] / PS, -10.0, places=6)
+        self.assertAlmostEqual(losses[1] / PS, 21.5, places=6)
+        self.assertAlmostEqual(losses[2] / PS, 21.5, places=6)
+
+    def test_bad_input(self):
+        with self.assertRaises(MeasureError):
+            lap_map.lap_losses([2e-9])
+        with self.assertRaises(MeasureError):
+            lap_map.lap_losses([2e-9, float("nan"), 1.9e-9])
+
+
 class Laps(unittest.TestCase):
     def test_constant_alpha(self):
         points = [(1e-9, 20 * PS), (2e-9, 20 * PS)]

@@ -70,3 +70,13 @@ def predicted_laps(widths, life_widths, life_count, points, splice=SETTLED_LAP):
         raise MeasureError("the short run has no lap")
     between = laps_between(widths[-1], life_widths[splice - 1], points)
     return len(widths) + between + (life_count - splice)
+
+
+def lap_losses(widths):
+    """Width lost on each lap, from lap 1 to 2 onwards."""
+    widths = np.asarray(widths, float)
+    if len(widths) < 2:
+        raise MeasureError(f"a lap's loss needs two laps, only {len(widths)} measured")
+    if not np.all(np.isfinite(widths)):
+        raise MeasureError("a lap width is not a number")
+    return -np.diff(widths)

@@ -137,13 +137,13 @@ C {opin.sym} -160 -380 0 0 {name=p5 lab=out}
 C {opin.sym} -160 -350 0 0 {name=p6 lab=taken}
 C {iopin.sym} -200 -320 0 1 {name=p7 lab=vdd}
 C {iopin.sym} -200 -290 0 1 {name=p8 lab=vss}
-C {lv_pmos.sym} 1100 300 0 0 {name=MS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lv_pmos.sym} 1100 300 0 0 {name=MS1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1120 270 0 1 {name=ls1 lab=vdd}
 C {lab_pin.sym} 1080 300 0 0 {name=ls2 lab=admit_b}
 C {lab_pin.sym} 1120 330 0 1 {name=ls3 lab=admit_late}
 C {lab_pin.sym} 1120 300 0 1 {name=ls4 lab=vdd}
-C {lv_nmos.sym} 1100 420 0 0 {name=MS2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 1120 390 0 1 {name=ls5 lab=admit_late}
+C {lv_nmos.sym} 1100 420 0 0 {name=MS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1120 390 0 1 {name=ls5 lab=stretch_drive}
 C {lab_pin.sym} 1080 420 0 0 {name=ls6 lab=admit_b}
 C {lab_pin.sym} 1120 450 0 1 {name=ls7 lab=vss}
 C {lab_pin.sym} 1120 420 0 1 {name=ls8 lab=vss}
@@ -153,16 +153,36 @@ C {lab_pin.sym} 1500 390 0 0 {name=ls18 lab=vss}
 C {capa.sym} 1580 360 0 0 {name=C5 m=1 value=1f}
 C {lab_pin.sym} 1580 330 0 0 {name=ls19 lab=admit_late_b}
 C {lab_pin.sym} 1580 390 0 0 {name=ls20 lab=vss}
-T {admission stretch: two skewed stages widen the admitted pulse, less the dither delay (T_off 33 to 101 ps, convert)} 1060 180 0 0 0.25 0.25 {}
-T {so that a 0.2 ns input still starts well above the 0.23 ns at which the ring drops a pulse} 1060 205 0 0 0.25 0.25 {}
-T {strong fast leading edges, weak long devices on the trailing edges} 1060 230 0 0 0.25 0.25 {}
-T {after admit_b, because closed drops enable soon after pulse falls} 1060 255 0 0 0.25 0.25 {}
+T {admission stretch: a fast stage on vdd, then a slow trailing edge through the weak MS4, widen the admitted pulse} 1060 150 0 0 0.25 0.25 {}
+T {so that a 0.2 ns input still starts well above the width at which the ring drops a pulse} 1060 175 0 0 0.25 0.25 {}
+T {MS4 runs from vdd_stretch, which stays put while vdd droops as the pulse enters, so the stretch grows far less} 1060 200 0 0 0.25 0.25 {}
+T {with the width; admit_late starts from the drooped vdd and ends at a level set by vdd_stretch (RS1 helps that)} 1060 225 0 0 0.25 0.25 {}
+T {after admit_b, because closed drops enable soon after pulse falls} 1060 250 0 0 0.25 0.25 {}
+C {lv_pmos.sym} 900 300 0 0 {name=MS5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 920 270 0 1 {name=ls21 lab=vdd}
+C {lab_pin.sym} 880 300 0 0 {name=ls22 lab=admit_b}
+C {lab_pin.sym} 920 330 0 1 {name=ls23 lab=stretch_drive}
+C {lab_pin.sym} 920 300 0 1 {name=ls24 lab=vdd}
+C {sg13g2_pr/rppd.sym} 1220 360 0 0 {name=RS1 w=0.5e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 330 0 1 {name=ls25 lab=admit_late}
+C {lab_pin.sym} 1220 390 0 1 {name=ls26 lab=stretch_drive}
+T {about 4 kohm} 1240 360 0 0 0.2 0.2 {}
+T {vdd_stretch: vdd through about 5 kohm into 2 pF, 10 ns, so it stays put while the pulse enters} 1060 480 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1100 560 0 0 {name=RS2 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 530 0 1 {name=ls27 lab=vdd}
+C {lab_pin.sym} 1100 590 0 1 {name=ls28 lab=vdd_stretch}
+C {lv_pmos.sym} 1300 600 0 0 {name=MS6 l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=18.2p ad=15.2p ps=103.64u pd=83.04u}
+C {lab_pin.sym} 1320 570 0 1 {name=ls29 lab=vdd_stretch}
+C {lab_pin.sym} 1280 600 0 0 {name=ls30 lab=vss}
+C {lab_pin.sym} 1320 630 0 1 {name=ls31 lab=vdd_stretch}
+C {lab_pin.sym} 1320 600 0 1 {name=ls32 lab=vdd_stretch}
+T {PMOS capacitor, 160 um2: a tenth of the NMOS gate leakage} 1340 600 0 0 0.2 0.2 {}
 T {wire load estimate, 10 um} 1480 300 0 0 0.2 0.2 {}
-C {lv_pmos.sym} 1340 300 0 0 {name=MS4 l=0.4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1360 270 0 1 {name=lMS4a lab=vdd}
+C {lv_pmos.sym} 1340 300 0 0 {name=MS4 l=0.62u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1360 270 0 1 {name=lMS4a lab=vdd_stretch}
 C {lab_pin.sym} 1320 300 0 0 {name=lMS4g lab=admit_late}
 C {lab_pin.sym} 1360 330 0 1 {name=lMS4c lab=admit_late_b}
-C {lab_pin.sym} 1360 300 0 1 {name=lMS4b lab=vdd}
+C {lab_pin.sym} 1360 300 0 1 {name=lMS4b lab=vdd_stretch}
 C {ipin.sym} -200 -260 0 0 {name=pd0 lab=dth3}
 C {ipin.sym} -200 -230 0 0 {name=pd1 lab=dth2}
 C {ipin.sym} -200 -200 0 0 {name=pd2 lab=dth1}

@@ -106,6 +106,7 @@ Other targets run benches that CI does not, or not at every corner:
 | `make blocks-all` | dither and admission at every corner |
 | `make dac-spread` | the DAC's 32 levels on the 8 fixed mismatch samples at every corner (in CI) |
 | `make edge-noise` | the random error estimate from .noise at every corner |
+| `make entry` | convert's short runs alone at each corner's trimmed code: the first lap's widening, the gate's part of it and each lap's loss |
 | `make settings-study` | the 2 ns conversion and the short runs under each simulator setting at tt and ff_1p32V_0C (about 4 CPU hours) |
 | `make half-step` | convert at half the maximum step at tt and ff_1p32V_0C |
 | `make sigma`, `make element-sigma` | 16 mismatch samples of alpha at a fixed code, 300 samples of one element |
