@@ -22,3 +22,7 @@ varm arm_source 0 pwl(0 0 2n 0 2.05n {vdd})
 rarm arm_source arm 1k
 
 xdut VDD 0 pulse iref t4 t3 t2 t1 t0 pd arm run d3 d2 d1 d0 lap busy taken vdd_sw tdc_macro
+
+* The lap detector's one-shot has an unstable balance point that the operating point can
+* land on, which no powered-up macro sits at, so it starts in its idle state.
+.ic v(xdut.xdetect.pulse)=0 v(lap)=0 v(xdut.xdetect.delay)=0

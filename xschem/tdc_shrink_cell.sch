@@ -9,67 +9,67 @@ T {second inverter: same devices, tail gate on vdd} 520 -330 0 0 0.3 0.3 {}
 T {identical inverters, so N and P strength cancel between the two edges} 40 -290 0 0 0.2 0.2 {}
 T {L 0.22u on the edge devices sets the loop delay between its ff and ss bounds} 40 -265 0 0 0.2 0.2 {}
 T {edge devices as two fingers, each its own instance, so each draws its own mismatch} 40 -240 0 0 0.2 0.2 {}
-C {lv_pmos.sym} 100 -130 0 0 {name=M1 l=0.22u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.38p ps=4.68u pd=2.38u}
+C {lv_pmos.sym} 100 -130 0 0 {name=M1 l=0.22u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.884p ad=0.494p ps=5.88u pd=2.98u}
 C {lab_pin.sym} 120 -160 0 1 {name=p6 lab=vdd}
 C {lab_pin.sym} 80 -130 0 0 {name=p7 lab=in}
 C {lab_pin.sym} 120 -100 0 1 {name=p8 lab=mid}
 C {lab_pin.sym} 120 -130 0 1 {name=p9 lab=vdd}
-C {lv_pmos.sym} 300 -130 0 0 {name=M2 l=0.22u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.38p ps=4.68u pd=2.38u}
+C {lv_pmos.sym} 300 -130 0 0 {name=M2 l=0.22u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.884p ad=0.494p ps=5.88u pd=2.98u}
 C {lab_pin.sym} 320 -160 0 1 {name=p11 lab=vdd}
 C {lab_pin.sym} 280 -130 0 0 {name=p12 lab=in}
 C {lab_pin.sym} 320 -100 0 1 {name=p13 lab=mid}
 C {lab_pin.sym} 320 -130 0 1 {name=p14 lab=vdd}
-C {lv_nmos.sym} 100 0 0 0 {name=M3 l=0.22u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.425p ad=0.2375p ps=3.18u pd=1.63u}
+C {lv_nmos.sym} 100 0 0 0 {name=M3 l=0.22u w=1.625u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.5525p ad=0.30875p ps=3.93u pd=2.005u}
 C {lab_pin.sym} 120 -30 0 1 {name=p16 lab=mid}
 C {lab_pin.sym} 80 0 0 0 {name=p17 lab=in}
 C {lab_pin.sym} 120 30 0 1 {name=p18 lab=tail_a}
 C {lab_pin.sym} 120 0 0 1 {name=p19 lab=vss}
-C {lv_nmos.sym} 300 0 0 0 {name=M4 l=0.22u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.425p ad=0.2375p ps=3.18u pd=1.63u}
+C {lv_nmos.sym} 300 0 0 0 {name=M4 l=0.22u w=1.625u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.5525p ad=0.30875p ps=3.93u pd=2.005u}
 C {lab_pin.sym} 320 -30 0 1 {name=p21 lab=mid}
 C {lab_pin.sym} 280 0 0 0 {name=p22 lab=in}
 C {lab_pin.sym} 320 30 0 1 {name=p23 lab=tail_a}
 C {lab_pin.sym} 320 0 0 1 {name=p24 lab=vss}
-C {lv_nmos.sym} 100 130 0 0 {name=M5 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=9.1p ad=7.6p ps=53.64u pd=43.04u}
+C {lv_nmos.sym} 100 130 0 0 {name=M5 l=0.13u w=52u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=11.83p ad=9.88p ps=68.64u pd=55.04u}
 C {lab_pin.sym} 120 100 0 1 {name=p26 lab=tail_a}
 C {lab_pin.sym} 80 130 0 0 {name=p27 lab=vbias}
 C {lab_pin.sym} 120 160 0 1 {name=p28 lab=vss}
 C {lab_pin.sym} 120 130 0 1 {name=p29 lab=vss}
-C {lv_pmos.sym} 580 -130 0 0 {name=M7 l=0.22u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.38p ps=4.68u pd=2.38u}
+C {lv_pmos.sym} 580 -130 0 0 {name=M7 l=0.22u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.884p ad=0.494p ps=5.88u pd=2.98u}
 C {lab_pin.sym} 600 -160 0 1 {name=p31 lab=vdd}
 C {lab_pin.sym} 560 -130 0 0 {name=p32 lab=mid}
 C {lab_pin.sym} 600 -100 0 1 {name=p33 lab=out}
 C {lab_pin.sym} 600 -130 0 1 {name=p34 lab=vdd}
-C {lv_pmos.sym} 780 -130 0 0 {name=M8 l=0.22u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.38p ps=4.68u pd=2.38u}
+C {lv_pmos.sym} 780 -130 0 0 {name=M8 l=0.22u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.884p ad=0.494p ps=5.88u pd=2.98u}
 C {lab_pin.sym} 800 -160 0 1 {name=p36 lab=vdd}
 C {lab_pin.sym} 760 -130 0 0 {name=p37 lab=mid}
 C {lab_pin.sym} 800 -100 0 1 {name=p38 lab=out}
 C {lab_pin.sym} 800 -130 0 1 {name=p39 lab=vdd}
-C {lv_nmos.sym} 580 0 0 0 {name=M9 l=0.22u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.425p ad=0.2375p ps=3.18u pd=1.63u}
+C {lv_nmos.sym} 580 0 0 0 {name=M9 l=0.22u w=1.625u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.5525p ad=0.30875p ps=3.93u pd=2.005u}
 C {lab_pin.sym} 600 -30 0 1 {name=p41 lab=out}
 C {lab_pin.sym} 560 0 0 0 {name=p42 lab=mid}
 C {lab_pin.sym} 600 30 0 1 {name=p43 lab=tail_b}
 C {lab_pin.sym} 600 0 0 1 {name=p44 lab=vss}
-C {lv_nmos.sym} 780 0 0 0 {name=M10 l=0.22u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.425p ad=0.2375p ps=3.18u pd=1.63u}
+C {lv_nmos.sym} 780 0 0 0 {name=M10 l=0.22u w=1.625u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.5525p ad=0.30875p ps=3.93u pd=2.005u}
 C {lab_pin.sym} 800 -30 0 1 {name=p46 lab=out}
 C {lab_pin.sym} 760 0 0 0 {name=p47 lab=mid}
 C {lab_pin.sym} 800 30 0 1 {name=p48 lab=tail_b}
 C {lab_pin.sym} 800 0 0 1 {name=p49 lab=vss}
-C {lv_nmos.sym} 580 130 0 0 {name=M11 l=0.13u w=22u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=7.48p ad=4.18p ps=30.86u pd=23.52u}
+C {lv_nmos.sym} 580 130 0 0 {name=M11 l=0.13u w=28.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=9.724p ad=5.434p ps=37.46u pd=30.12u}
 C {lab_pin.sym} 600 100 0 1 {name=p51 lab=tail_b}
 C {lab_pin.sym} 560 130 0 0 {name=p52 lab=vdd}
 C {lab_pin.sym} 600 160 0 1 {name=p53 lab=vss}
 C {lab_pin.sym} 600 130 0 1 {name=p54 lab=vss}
-T {P 4u, N 2.5u: the edges' Vt and beta mismatch set sigma of alpha, 5.7 ps a lap at tt (element_sigma, 300 samples)} 40 -215 0 0 0.2 0.2 {}
-T {tail 40u/0.13u: starved part 20 to 66 ps a lap for vbias 0.88 to 0.70 V at tt} 40 200 0 0 0.2 0.2 {}
+T {P 5.2u, N 3.25u, scaled 1.3 times: more node charge for less edge noise, within the 400 pJ limit (edge_noise, energy)} 40 -215 0 0 0.2 0.2 {}
+T {tail 52u/0.13u: starved part about 20 to 65 ps a lap for vbias 0.88 to 0.70 V at tt} 40 200 0 0 0.2 0.2 {}
 T {short tail: its own mismatch lands on a 1 to 2 ps starved part only} 40 225 0 0 0.2 0.2 {}
-T {tail 22u against 40u: built-in stretch near -20 ps a lap with vbias at vdd} 520 200 0 0 0.2 0.2 {}
-C {capa.sym} 1100 0 0 0 {name=C1 m=1 value=3f}
+T {tail 28.6u against 52u: built-in stretch near -15 ps a lap with vbias at vdd at tt} 520 200 0 0 0.2 0.2 {}
+C {capa.sym} 1100 0 0 0 {name=C1 m=1 value=3.4f}
 C {lab_pin.sym} 1100 -30 0 0 {name=p60 lab=mid}
 C {lab_pin.sym} 1100 30 0 0 {name=p61 lab=vss}
-C {capa.sym} 1200 0 0 0 {name=C2 m=1 value=3f}
+C {capa.sym} 1200 0 0 0 {name=C2 m=1 value=3.4f}
 C {lab_pin.sym} 1200 -30 0 0 {name=p63 lab=out}
 C {lab_pin.sym} 1200 30 0 0 {name=p64 lab=vss}
-T {wire load estimate, 30 um of Metal1/Metal2 each} 1060 -60 0 0 0.2 0.2 {}
+T {wire load estimate, 34 um of Metal1/Metal2 each} 1060 -60 0 0 0.2 0.2 {}
 C {ipin.sym} -100 -200 0 0 {name=pin0 lab=in}
 C {ipin.sym} -100 -170 0 0 {name=pin1 lab=vbias}
 C {opin.sym} -100 -140 0 0 {name=pin2 lab=out}
