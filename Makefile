@@ -41,14 +41,15 @@ signoff: all
 test: all rtl-test
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-# Spread of alpha over 16 mismatch samples of the macro at code 16, typical corner
+# Spread of alpha over 16 mismatch samples of the macro at the trimmed code, typical corner
 sigma: all
 	signoff sim signoff/tdc.toml ring_alpha --corner tt_1p20V_27C --samples 16
 
-# Spread of one element's shrink over 300 mismatch samples at code 16, typical corner;
-# sigma of shrink_times_root32_ps is the sigma of alpha that 32 elements give
+# Spread of one element's shrink over 300 mismatch samples at the trimmed code, at tt and
+# the slow corner where the spread is widest; sigma of shrink_times_root32_ps is the sigma
+# of alpha that 32 elements give
 element-sigma: all
-	signoff sim signoff/tdc.toml element_sigma --corner tt_1p20V_27C --samples 300 -j 2 --out $(BUILD)/signoff/element_sigma
+	signoff sim signoff/tdc.toml element_sigma --corner tt_1p20V_27C,ss_1p08V_70C --samples 300 -j 2 --out $(BUILD)/signoff/element_sigma
 
 # Convert at half the maximum step, at tt and the corner with the fastest edges, to show
 # what the step costs in N

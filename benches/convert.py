@@ -298,7 +298,7 @@ def bench_setup(name, jobs, step_ps=None, options=""):
 
 def start_code(vdd):
     """The code that trimmed the schematic at this supply, where the search starts."""
-    return 9 if vdd < 1.14 else 19 if vdd > 1.26 else 16
+    return 10 if vdd < 1.14 else 23 if vdd > 1.26 else 19
 
 
 def search(setup):

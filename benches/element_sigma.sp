@@ -1,4 +1,4 @@
-element sigma: width lost in one shrink element at code 16, for mismatch runs
+element sigma: width lost in one shrink element at the trimmed code, for mismatch runs
 * The element under test is the third of four on the real bias DAC. Its shrink is the
 * width at its input minus the width at its output in the same run, so the mismatch of
 * its neighbours moves only the width that reaches it. vbias is common to every element
@@ -6,15 +6,16 @@ element sigma: width lost in one shrink element at code 16, for mismatch runs
 
 vsupply vdd 0 {vdd}
 
-* reference network and bias DAC at code 16
+* reference network and bias DAC at the trimmed code of each supply, as in the other decks
+.param code={vdd < 1.14 ? 10 : (vdd > 1.26 ? 23 : 19)}
 iiref iref 0 10u
 rref iref 0 1meg
 cref iref 0 5p
-vt4 t4 0 {vdd}
-vt3 t3 0 0
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
+vt4 t4 0 {vdd*floor(code/16)}
+vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt0 t0 0 {vdd*(code-2*floor(code/2))}
 xdac iref t4 t3 t2 t1 t0 vbias vdd 0 tdc_bias_dac
 
 * vbias load of the ring: 28 more tails and the strap along the array

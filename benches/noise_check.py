@@ -59,7 +59,7 @@ PROBE_FARADS = 20e-15
 
 def trim_code(vdd):
     """The code that trimmed the schematic at this supply, as the other decks take it."""
-    return 9 if vdd < 1.14 else 19 if vdd > 1.26 else 16
+    return 10 if vdd < 1.14 else 23 if vdd > 1.26 else 19
 
 
 # Element netlist

@@ -16,6 +16,9 @@ import tdc_measure as measure  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 PS, NS = 1e-12, 1e-9
 
+# The tests' own trim target, so their known answers do not follow the product's
+TARGET = 21.5
+
 
 def ring_waveform(width, alpha, delay, laps, edge=20 * PS, start=5 * NS, step=1 * PS):
     """Trapezoid pulses at the loop node: lap k (from 1) rises at start + k*delay with width - k*alpha at mid-swing."""
@@ -188,7 +191,7 @@ class Trim(unittest.TestCase):
 
     def search(self, alphas):
         calls = []
-        code, known = measure.search_code(lambda code: calls.append(code) or alphas[code])
+        code, known = measure.search_code(lambda code: calls.append(code) or alphas[code], target=TARGET)
         self.assertLessEqual(len(calls), 7)
         self.assertEqual(len(calls), len(set(calls)))
         return code
@@ -213,7 +216,7 @@ class Trim(unittest.TestCase):
         for scale in (0.6, 1.0, 1.6):
             alphas = [scale * 83 * math.exp(-0.143 * code) for code in range(32)]
             calls = []
-            code, _ = measure.search_code(lambda code: calls.append(code) or alphas[code])
+            code, _ = measure.search_code(lambda code: calls.append(code) or alphas[code], target=TARGET)
             self.assertEqual(code, min(range(32), key=lambda each: abs(alphas[each] - 21.5)))
             self.assertLessEqual(len(calls), 4)
 
@@ -221,7 +224,7 @@ class Trim(unittest.TestCase):
         alphas = [83 * math.exp(-0.143 * code) for code in range(32)]
         best = min(range(32), key=lambda each: abs(alphas[each] - 21.5))
         for start in (0, 9, 19, 31):
-            code, _ = measure.search_code(lambda code: alphas[code], start=start)
+            code, _ = measure.search_code(lambda code: alphas[code], target=TARGET, start=start)
             self.assertEqual(code, best)
 
     def test_rising_alpha_fails(self):
@@ -280,51 +283,51 @@ class TrimSteps(unittest.TestCase):
     def test_known_steps(self):
         # N from 60 to 122 in steps of 2: the largest judged step is 74 to 76 (2/74)
         alpha = [2000 / count for count in range(60, 124, 2)]
-        largest, near = measure.trim_steps(alpha)
+        largest, near = measure.trim_steps(alpha, target=TARGET)
         self.assertAlmostEqual(largest, 2 / 74 * 100)
         # 21.5 ps is N = 93.02, between N = 92 and 94
         self.assertAlmostEqual(near, 2 / 92 * 100)
 
     def test_largest_step_in_either_order(self):
         alpha = [2000 / count for count in (80, 90, 92, 100, 101)]
-        forward, _ = measure.trim_steps(alpha)
-        backward, _ = measure.trim_steps(alpha[::-1])
+        forward, _ = measure.trim_steps(alpha, target=TARGET)
+        backward, _ = measure.trim_steps(alpha[::-1], target=TARGET)
         self.assertAlmostEqual(forward, 10 / 80 * 100)
         self.assertAlmostEqual(backward, forward)
 
     def test_steps_outside_the_window_are_not_judged(self):
         # 20 to 60 is far outside; 60 to 76 reaches into the window and counts
-        largest, _ = measure.trim_steps([2000 / count for count in (20, 60, 76, 78)])
+        largest, _ = measure.trim_steps([2000 / count for count in (20, 60, 76, 78)], target=TARGET)
         self.assertAlmostEqual(largest, 16 / 60 * 100)
         with self.assertRaises(measure.MeasureError):
-            measure.trim_steps([2000 / count for count in (20, 30, 40)])
+            measure.trim_steps([2000 / count for count in (20, 30, 40)], target=TARGET)
 
     def test_target_not_bracketed(self):
-        _, near = measure.trim_steps([2000 / count for count in (100, 104, 108)])
+        _, near = measure.trim_steps([2000 / count for count in (100, 104, 108)], target=TARGET)
         self.assertIsNone(near)
 
     def test_stretching_codes(self):
         # codes past the one that stops shrinking are outside the window and not judged
-        largest, near = measure.trim_steps([2000 / 90, 2000 / 100, 2000 / 400, 0.0, -3.0])
+        largest, near = measure.trim_steps([2000 / 90, 2000 / 100, 2000 / 400, 0.0, -3.0], target=TARGET)
         self.assertAlmostEqual(largest, 300.0)
         self.assertAlmostEqual(near, 10 / 90 * 100)
-        largest, _ = measure.trim_steps([2000 / 90, 2000 / 100, -1.0])
+        largest, _ = measure.trim_steps([2000 / 90, 2000 / 100, -1.0], target=TARGET)
         self.assertEqual(largest, math.inf)
 
     def test_bad_alpha(self):
         with self.assertRaises(measure.MeasureError):
-            measure.trim_steps([25.0, math.nan, 20.0])
+            measure.trim_steps([25.0, math.nan, 20.0], target=TARGET)
 
     def test_alpha_slope(self):
         # alpha = 100.7 ps - 100 ps/V * vbias; nearest 21.5 ps is 21.7 ps at 0.79 V
         bias = 0.70 + 0.01 * np.arange(15)
         alpha = 100.7 - 100 * bias
-        slope, log_slope, code = measure.alpha_slope(alpha, bias)
+        slope, log_slope, code = measure.alpha_slope(alpha, bias, target=TARGET)
         self.assertEqual(code, 9)
         self.assertAlmostEqual(slope, -100)
         self.assertAlmostEqual(log_slope, -100 / 21.7)
         with self.assertRaises(measure.MeasureError):
-            measure.alpha_slope([22.0, 21.0, 20.0], [0.8, 0.8, 0.8])
+            measure.alpha_slope([22.0, 21.0, 20.0], [0.8, 0.8, 0.8], target=TARGET)
 
     def test_code_table(self):
         rows = [(code, 30.0 - code, 0.7) for code in (1, 0, 2)]
@@ -338,7 +341,7 @@ class TrimSteps(unittest.TestCase):
         # codes 0 and 31 with the walk 10 to 16: N 70 | 80 90 95 110 120 | 130
         codes = [0, 10, 11, 12, 13, 14, 15, 16, 31]
         alpha = [2000 / count for count in (20, 70, 80, 90, 95, 110, 120, 130, 1000)]
-        largest, near = measure.trim_steps(alpha, codes)
+        largest, near = measure.trim_steps(alpha, codes, target=TARGET)
         self.assertAlmostEqual(largest, 15 / 95 * 100)
         # 21.5 ps is N = 93.02, between codes 12 and 13
         self.assertAlmostEqual(near, 5 / 90 * 100)
@@ -348,11 +351,11 @@ class TrimSteps(unittest.TestCase):
         codes = [0, 10, 11, 12, 13, 31]
         alpha = [2000 / count for count in (20, 70, 80, 100, 120, 1000)]
         with self.assertRaises(measure.MeasureError):
-            measure.trim_steps(alpha, codes)
+            measure.trim_steps(alpha, codes, target=TARGET)
         with self.assertRaises(measure.MeasureError):
-            measure.trim_steps(alpha[1:], codes[1:])
+            measure.trim_steps(alpha[1:], codes[1:], target=TARGET)
         # a window code at the end of the range needs only its inner neighbour
-        largest, _ = measure.trim_steps([2000 / count for count in (20, 70, 80, 100)], [0, 1, 2, 3])
+        largest, _ = measure.trim_steps([2000 / count for count in (20, 70, 80, 100)], [0, 1, 2, 3], target=TARGET)
         self.assertAlmostEqual(largest, 25.0)
 
     def test_subset_unequal_steps_in_either_order(self):
@@ -361,33 +364,33 @@ class TrimSteps(unittest.TestCase):
         for counts, expected in (((70, 80, 92, 100, 101, 126), 25 / 101), ((70, 85, 95, 100, 110, 126), 15 / 70)):
             falling = [2000 / count for count in (20, *counts, 1000)]
             rising = [2000 / count for count in (1000, *counts[::-1], 20)]
-            forward, _ = measure.trim_steps(falling, codes)
-            backward, _ = measure.trim_steps(rising, codes)
+            forward, _ = measure.trim_steps(falling, codes, target=TARGET)
+            backward, _ = measure.trim_steps(rising, codes, target=TARGET)
             self.assertAlmostEqual(forward, expected * 100)
             self.assertAlmostEqual(backward, forward)
 
     def test_subset_stretching_code(self):
         codes = [0, 15, 16, 17, 18, 31]
-        largest, near = measure.trim_steps([80.0, 2000 / 70, 2000 / 90, 2000 / 100, -2.0, -16.0], codes)
+        largest, near = measure.trim_steps([80.0, 2000 / 70, 2000 / 90, 2000 / 100, -2.0, -16.0], codes, target=TARGET)
         self.assertEqual(largest, math.inf)
         self.assertAlmostEqual(near, 10 / 90 * 100)
 
     def test_subset_codes_given_twice(self):
         with self.assertRaises(measure.MeasureError):
-            measure.trim_steps([25.0, 22.0, 20.0], [0, 1, 1])
+            measure.trim_steps([25.0, 22.0, 20.0], [0, 1, 1], target=TARGET)
         with self.assertRaises(measure.MeasureError):
-            measure.trim_steps([25.0, 22.0, 20.0], [0, 1])
+            measure.trim_steps([25.0, 22.0, 20.0], [0, 1], target=TARGET)
 
     def test_subset_alpha_slope(self):
         codes = [0, 14, 15, 16, 17, 31]
         alpha = [84.0, 25.0, 23.0, 21.0, 19.0, 1.5]
         bias = [0.67, 0.80, 0.81, 0.82, 0.83, 0.88]
-        slope, log_slope, code = measure.alpha_slope(alpha, bias, codes)
+        slope, log_slope, code = measure.alpha_slope(alpha, bias, codes, target=TARGET)
         self.assertEqual(code, 16)
         self.assertAlmostEqual(slope, -4.0 / 0.02)
         self.assertAlmostEqual(log_slope, -200 / 21.0)
         with self.assertRaises(measure.MeasureError):
-            measure.alpha_slope(alpha[:4] + alpha[5:], bias[:4] + bias[5:], codes[:4] + codes[5:])
+            measure.alpha_slope(alpha[:4] + alpha[5:], bias[:4] + bias[5:], codes[:4] + codes[5:], target=TARGET)
 
     def test_code_table_subset(self):
         rows = [(code, 84.0 - 3 * code, 0.7 + 0.01 * code, 4.0) for code in (0, 31, 16, 15, 17, 14)]

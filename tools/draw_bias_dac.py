@@ -5,8 +5,8 @@ import sys
 
 P = dict(
     unit_w=0.7, unit_l=4.0,        # unit PMOS source
-    base_units=16,                 # base current as a count of units
-    ref_fingers=60,                # reference diode, in unit fingers
+    base_units=23,                 # base current as a count of units
+    ref_fingers=79,                # reference diode, in unit fingers
     switch_w=1.0, switch_l=0.13,
     diode_w=1.2, diode_stack=8,    # output diode: stack of L 0.13u devices
     degen_l=29.0, degen_w=0.5,     # source degeneration rppd
@@ -15,10 +15,10 @@ P = dict(
     node_cap_w=0.0, node_cap_l=5.0, node_cap_ng=1,
     inv_wn=0.3, inv_wp=0.45,
     text=dict(
-        ref="60 fingers of the unit: the 47 units carry 47/60 of the 10.7 uA reference branch,",
-        ref2="19.0 uA in all at code 31 (dac_spread, tt_1p20V_27C, schematic); pin pole near 60 ns with 5 pF outside",
-        unit="0.7u/4u at 0.18 uA, gm/I near 11: less noise current than weak inversion, and 0.1 V of drain",
-        unit2="headroom still holds the top codes at ss_1p08V_0C. Base of 16 units: largest step 1/16, I(31)/I(0) = 47/16",
+        ref="79 fingers of the unit: 0.135 uA a unit from the 10.7 uA reference branch, 54 units",
+        ref2="and 18 uA in all at code 31 with the base",
+        unit="0.7u/4u at 0.135 uA: less noise current than weak inversion, and 0.1 V of drain",
+        unit2="headroom holds the top codes at ss. Base of 23 units puts the ss trim point near code 10, where a step is 1/33 of the current (under 15% in N)",
         switch="each group always conducts, into the diode or to vss; 1u/0.13u drops a few mV at 2.8 uA",
         inverter="trim_b from small inverters on vdd_bias; the dump switch takes the trim pin itself",
         diode="eight 1.2u/0.13u in series with one gate: the ring tails' kind and length,",

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-TARGET_ALPHA_PS = 21.5
+TARGET_ALPHA_PS = 22.5
 ACCEPTED_ALPHA_PS = (17.6, 24.2)
 ACCEPTED_N_2NS = (83, 97)
 FIT_LAPS = (3, 5)
