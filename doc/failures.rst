@@ -355,24 +355,53 @@ Trim range off centre
 ---------------------
 
 The DAC was sized for vbias of about 0.68 to 0.92 V at tt before the ring's trim point
-was known. With the ring as built, alpha at tt runs from 83 ps at code 0 to 1.1 ps at
-code 31 (mlaps runs of the macro), so a chip whose alpha sits more than 20 ps (3.2 sigma)
-above nominal cannot be trimmed to 21.5 ps, while the low side reaches 9.7 sigma. The
-current range and base are to be moved up and the steps near the target (about 9% a code)
-checked on the trim_step bench. This is open.
+was known, so a chip whose alpha sat more than 3.2 sigma above nominal at tt could not be
+trimmed, while the low side reached 9.7 sigma. The DAC below closes this.
 
 Trim steps too coarse at the slow corner
 ----------------------------------------
 
-trim_step (alpha of the ring at codes 0 and 31 and at every code from the first with N
-under 75 to the first with N over 125, laps 1 and 2 of a 1 ns pulse, trap at 10 ps) gives
-steps in N of at most 10.6% at tt and 7.9 to 8.6% at ff, but 18.5% at ss_1p08V_0C and
-18.9% at ss_1p08V_70C, both between codes 10 and 11, against the 15% that the
-specification allows. The gear runs at all 32 codes had given 18.7 and 19.9%. d(ln
-alpha)/d(vbias) is 21 /V there against 14.6 /V at tt, so one DAC step of 0.18 uA moves
-alpha by 16 to 19%. At ss the ring also stretches from code 18 up (alpha -16 ps at code
-31), so a third of the range is wasted. A finer step over a range re-centred on the target
-(the open trim range above) is the fix. This is open, on its first attempt.
+With 16 base units of 0.18 uA, trim_step (laps 1 and 2 of a 1 ns pulse, trap at 10 ps)
+gave steps in N of at most 10.6% at tt and 7.9 to 8.6% at ff, but 18.5% at ss_1p08V_0C
+and 18.9% at ss_1p08V_70C, against the 15% that the specification allows. d(ln
+alpha)/d(vbias) was 21 /V at ss against 14.6 /V at tt, one step moved the current by 4%
+near the ss trim point (code 9 of 47 units), and the ring stretched from code 18 up at
+ss, so a third of the range was wasted there.
+
+The DAC was sized again on the scaled element's measured alpha(vbias) at every corner
+(the ring with vbias forced, laps 1 and 2 of a 1 ns pulse, twelve points from 0.6 to
+1.0 V) and the diode's vbias against its current, so that the steps could be worked out
+for any base and unit before a DAC run. The base is now 23 units of 0.135 uA (79 fingers
+on the reference diode), so the ss trim point sits near code 10, where a step is 1/33 of
+the current, and code 31 carries 7.3 uA. trim_step on the new DAC (schematic, trap at
+10 ps):
+
++-----------------------------------+--------------+-------------+--------------+-------------+--------------+
+| trim_step                         | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_70C | ff_1p32V_0C | ff_1p32V_70C |
++===================================+==============+=============+==============+=============+==============+
+| largest step in N, %              | 7.3          | 12.7        | 12.5         | 7.1         | 6.6          |
++-----------------------------------+--------------+-------------+--------------+-------------+--------------+
+| step across the 22.5 ps target, % | 5.8          | 9.9         | 10.4         | 5.0         | 4.5          |
++-----------------------------------+--------------+-------------+--------------+-------------+--------------+
+| nearest code, its alpha in ps     | 19, 22.1     | 10, 22.2    | 10, 22.0     | 23, 22.9    | 23, 22.3     |
++-----------------------------------+--------------+-------------+--------------+-------------+--------------+
+| alpha at codes 0 and 31, ps       | 69.1, 9.1    | 53.9, -6.8  | 53.4, -7.8   | 76.2, 15.3  | 76.2, 14.1   |
++-----------------------------------+--------------+-------------+--------------+-------------+--------------+
+| d(ln alpha)/d(vbias), 1/V         | 11.9         | 19.2        | 18.3         | 11.2        | 9.4          |
++-----------------------------------+--------------+-------------+--------------+-------------+--------------+
+
+The reach is what a binary DAC cannot give everywhere. The ring needs 1.44 times more
+current at ff than at ss for alpha of 22.5 ps (6.3 against 4.4 uA), because the built-in
+stretch is larger at ss (alpha -24 ps at vbias 1.0 V at ss_1p08V_70C against -7 to -10 ps
+at tt and ff) and the diode's vbias follows the process more strongly than the tail needs. 31 linear steps that stay under 15% at the ss trim point then cover alpha
+from 53 to -8 ps at ss, 3.5 sigma each way with sigma of alpha 8.74 ps from make
+element-sigma at ss_1p08V_70C, but leave the fast corners trimmed at code 23 with only
+7 to 8 ps of alpha above the highest code, 1.4 to 1.6 sigma at tt's 5.35 ps (trim_step's
+reach_code31_sigma). A sweep of the diode's size and degeneration (a stack of W from 1.2
+to 20 um and L from 0.13 to 2 um over 0 to 90 kohm) brought the current ratio between the
+corners down only to 1.27, at a larger vbias step per unit. The fast corners' reach is
+therefore left to the spread bench and the model's 1000 draws to judge, with sigma taken
+at each corner.
 
 The random error misses at the slow corners on a first estimate
 ---------------------------------------------------------------
