@@ -177,7 +177,7 @@ def write_deck(setup, run):
 
     # The lap detector's one-shot also has an unstable balance point, which the operating
     # point can land on (the run then starts with a stray lap), so its idle state is set here.
-    lines += [".ic v(xdut.xdetect.pulse)=0 v(lap)=0 v(xdut.xdetect.delay)=0"]
+    lines += [".ic v(xdut.xdetect.pulse)=0 v(lap)=0 v(xdut.xdetect.delay)=0", ".option rshunt=1e12"]
     lines += control(setup, run) + [".end"]
     (run.folder / "deck.sp").write_text("\n".join(lines) + "\n")
 

@@ -25,10 +25,6 @@ edge noise: random width error of the ring from .noise, at the trimmed code
 
 * macro with a 2 ns pulse for alpha
 .include benches/macro_fixture.spice
-* The switching point's DC sweep solves the whole macro too, and at ss_1p08V_0C it found no
-* operating point until every node had a 1 Tohm path to ground (1 pA, and noise far below
-* the devices').
-.option rshunt=1e12
 vpulse pulse_source 0 pwl(0 0 2.5n 0 2.55n {vdd} 4.55n {vdd} 4.6n 0)
 rpulse pulse_source pulse 50
 

@@ -516,6 +516,50 @@ measures, by about the rest noise that the transient cannot carry. That rest noi
 node's kT/C and stays in the estimate, so edge_noise's figures (0.40 and 0.67 LSB) stand for
 the element's trade. Both figures are estimates sized from .noise.
 
+The element's jitter trade
+--------------------------
+
+With the method checked, the trade was made on edge_noise's figure. The four transitions'
+sigma_v are nearly equal (1.41 to 1.61 mV at ss_1p08V_70C), so node capacitance sets them,
+and wider pull-ups that bring the rising slews up to the falling ones also load the
+previous stage: on the estimate they give about the same as scaling the whole element for
+the same energy. Scaling the whole element keeps alpha(vbias), the loop delay and the
+built-in stretch nearly where they were, so the DAC and ring_hold are not disturbed.
+sigma_t then falls as one over the square root of the scale, and sigma of N as alpha to
+the -1.5 for a higher trim target. Three attempts were recorded.
+
+1. The first element (0.40 LSB at tt and 0.67 at ss_1p08V_70C, at alpha 21.4 ps).
+2. Every device and both wire estimates scaled 1.4 times. edge_noise at ss_1p08V_70C gave
+   0.47 LSB at alpha 24.5 ps (0.53 at 22.5 ps), but energy at tt came to 408.2 pJ (macro
+   384.3, counter 23.9, N 96 at code 17 with the 21.5 ps target), over the 400 pJ limit.
+   From the two energy runs the ring itself takes about 234 pJ of a conversion at the first
+   size, and the rest of the macro about 56 pJ.
+3. Every device scaled 1.3 times (edge devices 2.6 and 1.625 um a finger, tails 52 and
+   28.6 um, wire estimates 3.4 fF) with the trim target moved from 21.5 to 22.5 ps. This is
+   the element now.
+
++-----------------------------------------------------+--------------+-------------+--------------+-------------+--------------+
+| make edge-noise, schematic                          | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_70C | ff_1p32V_0C | ff_1p32V_70C |
++=====================================================+==============+=============+==============+=============+==============+
+| first element: random error, LSB (alpha, ps)        | 0.40 (21.4)  | 0.53        | 0.67 (21.4)  | 0.23        | 0.31         |
++-----------------------------------------------------+--------------+-------------+--------------+-------------+--------------+
+| scaled 1.3 times, target 22.5 ps: random error, LSB | 0.33         | 0.43        | 0.55         | 0.20        | 0.27         |
++-----------------------------------------------------+--------------+-------------+--------------+-------------+--------------+
+| its alpha at the supply's trimmed code, ps          | 22.3         | 23.2        | 22.6         | 23.4        | 22.6         |
++-----------------------------------------------------+--------------+-------------+--------------+-------------+--------------+
+| its sigma_t, rms of the four transitions, ps        | 0.069        | 0.094       | 0.116        | 0.045       | 0.057        |
++-----------------------------------------------------+--------------+-------------+--------------+-------------+--------------+
+| same, band cut at 100 GHz, LSB                      | 0.29         | 0.38        | 0.49         | 0.17        | 0.23         |
++-----------------------------------------------------+--------------+-------------+--------------+-------------+--------------+
+
+The estimate at ss_1p08V_70C, 0.55 LSB, still misses the 0.42 budgeted for the element and
+the 0.5 of the specification, and ss_1p08V_0C sits on the budget. On this estimate 0.42 at
+ss_1p08V_70C needs the element about 2.2 times its first size at a 22.5 ps landing, near
+570 pJ a conversion, and a trim target above 23 ps leaves N under 83 where T_off is near
+100 ps. random_error therefore stays listed with this figure. The seeded transient
+measured 0.83 of the full estimate at ss_1p08V_70C, the rest being the node's kT/C at rest,
+which the transient cannot carry, so the figure is not lowered by it.
+
 vbias moves during a conversion
 -------------------------------
 
