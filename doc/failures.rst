@@ -297,8 +297,29 @@ Held, s is alpha/8.7 to alpha/6.6 at every corner, inside alpha/12 to alpha/4.5,
 step is at least 2.35 ps, and the references' mean is within 0.007 LSB of level 4. The
 admission deck passes every case at tt and ss_1p08V_70C (cases_failed 0). The deck must
 settle the detector before the pulse (as the admission deck does by arming at 40 ns), or
-hold it at the start, before its dither figures can be read at the slow corners. That
-change is open.
+hold it at the start, before its dither figures can be read at the slow corners.
+
+The macro fixture now starts the one-shot in its idle state with ``.ic`` (pulse, lap and
+the reset delay low), as convert's decks do, and gives every node a 1 Tohm shunt, without
+which the held operating point found no solution at ff_1p32V_70C. With the scaled element,
+the reworked stretcher and the new DAC's trimmed codes, the dither deck then gives:
+
++---------------------------------------+--------------+-------------+--------------+-------------+--------------+
+| dither deck, schematic                | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_70C | ff_1p32V_0C | ff_1p32V_70C |
++=======================================+==============+=============+==============+=============+==============+
+| step, ps                              | 3.11         | 2.97        | 3.22         | 2.74        | 2.60         |
++---------------------------------------+--------------+-------------+--------------+-------------+--------------+
+| s/alpha                               | 0.141        | 0.135       | 0.146        | 0.120       | 0.116        |
++---------------------------------------+--------------+-------------+--------------+-------------+--------------+
+| smallest step, ps                     | 2.98         | 2.83        | 3.12         | 2.31        | 2.36         |
++---------------------------------------+--------------+-------------+--------------+-------------+--------------+
+| references' mean against level 4, LSB | 0.003        | 0.002       | 0.003        | 0.010       | 0.003        |
++---------------------------------------+--------------+-------------+--------------+-------------+--------------+
+| alpha at level 4, ps                  | 22.1         | 22.0        | 22.0         | 22.9        | 22.4         |
++---------------------------------------+--------------+-------------+--------------+-------------+--------------+
+
+s is alpha/8.6 to alpha/6.8 at every corner, every level is monotonic and the references'
+mean is within 0.010 LSB of level 4, so the dither holds its window.
 
 The count moved with the maximum step
 -------------------------------------
