@@ -196,9 +196,11 @@ plan by a second reader yet.
      - serious
      - Base and unit to be sized on the measured alpha(code) at ss; the reach is judged by
        the spread bench.
-     - trim_step at every corner now runs only the codes that its figures use (18.5 and
-       18.9% at the ss corners, listed). The DAC change and the spread bench are not built
-       yet.
+     - trim_step after the DAC was sized again (23 base units of 0.135 uA) on the scaled
+       element's alpha(vbias): 7.3% at tt, 12.7 and 12.5% at the ss corners, 7.1 and 6.6% at
+       ff (schematic), met. Codes 0 and 31 reach 3.5 sigma each way at ss_1p08V_70C, but
+       only 1.4 to 1.6 sigma below the target at ff (design failures), which the spread
+       bench (not built yet) must judge.
    * - R25
      - The maximum step moves N: gear at 5 ps counted 94 for 2 ns at tt against 96 at
        10 ps.
@@ -234,8 +236,10 @@ plan by a second reader yet.
      - serious
      - A unit set by an rppd resistor into the switched load, so that its spread follows
        the kit's passives.
-     - Not built yet. The dither deck runs at tt and ss_1p08V_70C in CI and at every
-       corner in ``make blocks-all`` (listed as dither_budget).
+     - The dither deck at every corner (schematic, trap at 10 ps, the trimmed code): s is
+       alpha/8.6 to alpha/6.8, every level monotonic, the references' mean within 0.010 LSB
+       of level 4. It runs at tt and ss_1p08V_70C in CI and at every corner in ``make
+       blocks-all``.
    * - R29
      - Dummies in the drawn ring would fail LVS against a netlist without them, and a dummy
        abutting a stage would load it.
@@ -248,7 +252,9 @@ plan by a second reader yet.
      - serious
      - The reach is sized on the ss spread and judged by the spread bench and the model's
        1000 draws.
-     - Not built yet (element-sigma at ss and the spread bench).
+     - ``make element-sigma`` (300 samples, schematic, element scaled 1.3 times): 5.35 ps
+       at tt and 8.74 ps at ss_1p08V_70C. trim_step prints the reach of codes 0 and 31 in
+       sigma. The spread bench is not built yet.
    * - R31
      - The random error may miss 0.5 LSB at the slow corners; the first estimate from the
        DC point's noise gave 0.67 LSB at tt and 1.0 at ss_1p08V_70C.
@@ -256,5 +262,32 @@ plan by a second reader yet.
      - An edge-noise estimate with each transition's own bandwidth before the ring is
        drawn, and the element's trade in the next circuit change if it misses.
      - ``make edge-noise``: 0.40 LSB at tt, 0.53 at ss_1p08V_0C, 0.67 at ss_1p08V_70C,
-       0.23 and 0.31 at the ff corners (schematic, estimate from .noise). It misses at both
-       ss corners (listed under random_error).
+       0.23 and 0.31 at the ff corners for the first element; see R32 for the trade.
+   * - R32
+     - The element's jitter misses at the slow corners (0.53 and 0.67 LSB), and the
+       estimate depends on the 20 to 80% convention and the band's top.
+     - serious
+     - A seeded transient with channel-noise currents sized from .noise checks the method.
+       The element is then scaled 1.3 times with the trim target at 22.5 ps, within the
+       energy limit.
+     - ``make noise-check``: the transient measures 0.98 and 0.93 of the transition part
+       at tt and ss_1p08V_70C, and the rest noise it cannot carry is the node's kT/C, so
+       edge_noise stands. ``make edge-noise`` after the trade: 0.33, 0.43, 0.55, 0.20 and
+       0.27 LSB (schematic, estimate from .noise). ss_1p08V_70C still misses after three
+       recorded attempts and random_error stays listed.
+   * - R35
+     - With a 15% step the landed alpha can sit far below a higher target, so the jitter
+       gain of the target is lost.
+     - serious
+     - The jitter is judged at the alpha the trim lands on. The new DAC's step across the
+       target is 4.5 to 10.4%, and edge_noise reads alpha from the macro at the trimmed
+       code.
+     - ``make edge-noise`` prints alpha at the trimmed code (22.3 to 23.4 ps); the model's
+       random_error_lsb at code and code +-1 is not built yet.
+   * - R36
+     - Stronger pull-ups load the previous stage and buy no more than scaling the whole
+       element.
+     - serious
+     - The whole element is scaled, which keeps alpha(vbias), the loop delay and the stretch
+       nearly unchanged. Energy bounds the scale (1.4 times came to 408 pJ).
+     - edge_noise, energy and ring_hold at ff_1p32V_0C (2.3 ns held) after the trade.
