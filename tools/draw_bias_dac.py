@@ -11,7 +11,7 @@ P = dict(
     diode_w=1.2, diode_stack=8,    # output diode: stack of L 0.13u devices
     degen_l=29.0, degen_w=0.5,     # source degeneration rppd
     filter_l=3.6, filter_w=0.5,    # filter rppd
-    cap_w=20.0, cap_l=5.0, cap_ng=4,
+    cap_w=8.0, cap_l=5.0, cap_ng=2,
     node_cap_w=0.0, node_cap_l=5.0, node_cap_ng=1,
     inv_wn=0.3, inv_wp=0.45,
     text=dict(
@@ -26,10 +26,10 @@ P = dict(
         diode3="1.25 um2 of gate in all keeps the diode's own offset near 3.5 mV",
         degen="about 15 kOhm: vbias 0.67 to 0.88 V for a current ratio of 2.9 (dac_spread, tt_1p20V_27C, schematic)",
         degen2="more widens vbias but raises the output resistance, and with it the wake time and the noise",
-        filter="2 kOhm only: the diode's own 25 kOhm or so with Mcap and the ring's 3 pF set the pole,",
+        filter="2 kOhm only: the diode's own 25 kOhm or so with Mcap and the ring's 4 pF set the pole,",
         filter2="and a larger R would add its own noise for the same filtering",
-        cap="about 1.3 pF: 85 uV rms at code 15 (dac_noise, tt_1p20V_27C),",
-        cap2="0.1% in 667 ns at ss_1p08V_0C (dac_wake), both schematic",
+        cap="about 0.5 pF, since the ring's 52 um tails already hold vbias: 87 uV rms at code 15 (dac_noise, tt),",
+        cap2="and the macro ready in 796 ns at ss_1p08V_0C (wake), both schematic; 1.3 pF took 1043 ns",
     ),
 )
 if len(sys.argv) > 1:
