@@ -40,8 +40,11 @@ MACRO_PORTS = "VDD VSS pulse iref trim4 trim3 trim2 trim1 trim0 pd arm run dth3 
 PROBES = {"lap": "v(lap)", "busy": "v(busy)", "taken": "v(taken)",
           "loop": "v(xdut.loop)", "vbias": "v(xdut.vbias)", "vdd_sw": "v(vdd_sw)", "supply": "i(vsupply)"}
 
-# Codes that trimmed the schematic, for the short runs alone
-TRIMMED_CODES = {"tt_1p20V_27C": 16, "ss_1p08V_0C": 9, "ss_1p08V_70C": 9, "ff_1p32V_0C": 20, "ff_1p32V_70C": 19}
+# Codes that trimmed the schematic (convert in CI), for the short runs alone
+TRIMMED_CODES = {"tt_1p20V_27C": 19, "ss_1p08V_0C": 10, "ss_1p08V_70C": 10, "ff_1p32V_0C": 23, "ff_1p32V_70C": 23}
+
+# vbias at rest is read this long before the pulse enters.
+REST_BEFORE_NS = 0.3
 
 
 def static_inputs(code):
@@ -301,8 +304,48 @@ def start_code(vdd):
     return 10 if vdd < 1.14 else 23 if vdd > 1.26 else 19
 
 
+def rest_level(found, pulse_ns):
+    """vbias at rest, just before the pulse enters."""
+    return float(np.interp((pulse_ns - REST_BEFORE_NS) * 1e-9, found.waves["time"], found.waves["vbias"]))
+
+
+def fit_shift(found, pulse_ns):
+    """How far vbias sits from rest over the fit laps of a short run (laps 3 to 5), in V."""
+    first, last = measure.FIT_LAPS
+    if len(found.leading) < last:
+        raise measure.MeasureError(f"the vbias shift needs {last} laps, only {len(found.leading)} arrived")
+    laps = lap_map.lap_means(found.waves["time"], found.waves["vbias"], found.leading[first - 1:last])
+    return float(laps.mean()) - rest_level(found, pulse_ns)
+
+
+@dataclass
+class Trim:
+    code: int
+    # Short 2 ns runs by code
+    tried: dict
+    # d ln(alpha) / d vbias between the two codes nearest the chosen one, from their alpha and vbias at rest
+    gain: float
+    cpu_s: float
+
+    def alpha_at_rest(self, code):
+        found = self.tried[code]
+        return lap_map.at_rest(measure.lap_slope(found.widths)[0], self.gain, fit_shift(found, SHORT_PULSE_NS))
+
+
+def neighbour_gain(setup, code, found):
+    """d ln(alpha) / d vbias at a code from its short 2 ns run and one at the next code, for runs
+    without a search. Returns the gain and the neighbour's CPU seconds."""
+    other = code + 1 if code < 31 else code - 1
+    run = short_run(setup, other, "2ns")
+    neighbour = result(setup, run)
+    gain = lap_map.log_gain([measure.lap_slope(each.widths)[0] for each in (found, neighbour)],
+                            [rest_level(each, SHORT_PULSE_NS) for each in (found, neighbour)])
+    return gain, run.cpu_s
+
+
 def search(setup):
-    """Trim search on short 2 ns runs. Returns the code, the results by code, and the runs' CPU seconds."""
+    """Trim search on short 2 ns runs. The search runs on alpha as its fit laps measure it; the code is
+    then chosen from the codes run on alpha at rest (the vbias kick of the fit laps taken out)."""
     tried, cpu = {}, 0.0
 
     def alpha_ps(code):
@@ -317,13 +360,25 @@ def search(setup):
     # Starting from the code that trimmed the schematic at this supply saves runs at the
     # slow and fast corners; the search converges from any start.
     code, _ = measure.search_code(alpha_ps, start=start_code(setup.vdd))
+    if len(tried) < 2:
+        # The search stopped at an end of the range; the gain needs a neighbour.
+        alpha_ps(code + 1 if code < 31 else code - 1)
+    nearest = sorted(tried, key=lambda known: (abs(known - code), known))[:2]
+    gain = lap_map.log_gain([measure.lap_slope(tried[known].widths)[0] for known in nearest],
+                            [rest_level(tried[known], SHORT_PULSE_NS) for known in nearest])
+    trim = Trim(code, tried, gain, cpu)
+    # Among the chosen code and its neighbours that were run, the one nearest the target at rest
+    close = [known for known in tried if abs(known - code) <= 1]
+    trim.code = min(close, key=lambda known: (abs(trim.alpha_at_rest(known) * 1e12 - measure.TARGET_ALPHA_PS), known))
     print(f"trim search: codes {sorted(tried)}")
-    return code, tried, cpu
+    return trim
 
 
-def short_model(setup, code, widest, kept=None):
+def short_model(setup, code, widest, gain, kept=None):
     """The model's parameters from short runs of the macro at one code: a few laps of 2 ns (given)
     and 1 ns pulses and the whole life of a 0.2 ns pulse. Returns its figures and the runs' CPU seconds.
+    alpha and alpha(W) are taken back to vbias at rest through gain (d ln alpha / d vbias), since
+    the tails' kick on vbias has decayed over most of a conversion.
     A dict given as kept receives the 1 ns and 0.2 ns runs and results by width."""
     delay = measure.loop_delay(widest.leading)
     middle_run, life = short_run(setup, code, "1ns"), life_run(setup, code, delay)
@@ -331,16 +386,19 @@ def short_model(setup, code, widest, kept=None):
     shorts = {"2ns": widest, "1ns": middle, "0p2ns": end}
     if kept is not None:
         kept |= {"1ns": (middle_run, middle), "0p2ns": (life, end)}
-    alpha = measure.lap_slope(widest.widths)[0]
+    shifts = {name: fit_shift(shorts[name], SHORT_PULSE_NS) for name in ("2ns", "1ns")}
+    alpha_fit = measure.lap_slope(widest.widths)[0]
+    alpha = lap_map.at_rest(alpha_fit, gain, shifts["2ns"])
 
     entries = {name: lap_map.entry_widening(WIDTHS_NS[name] * 1e-9, each.widths) for name, each in shorts.items()}
     # alpha(W) from the settled laps of the wide pulses; the short pulse's own laps
     # carry the faster shrink near the end.
     points = {name: lap_map.shrink_points(each.widths) for name, each in shorts.items()}
-    wide = [points["2ns"], points["1ns"]]
+    wide = [(width, lap_map.at_rest(value, gain, shifts[name])) for name, (width, value) in points.items() if name in shifts]
     laps = {name: lap_map.predicted_laps(shorts[name].widths, end.widths, end.laps_seen, wide) for name in ("2ns", "1ns")}
     laps["0p2ns"] = float(end.laps_seen)
-    figures = {"alpha_ps": alpha * 1e12, "loop_delay_ns": delay * 1e9,
+    figures = {"alpha_ps": alpha * 1e12, "alpha_fit_ps": alpha_fit * 1e12, "vbias_gain_per_v": gain,
+               "vbias_fit_shift_uv": shifts["2ns"] * 1e6, "loop_delay_ns": delay * 1e9,
                "t_off_ps": measure.offset(alpha, 0.2e-9, end.laps_seen) * 1e12}
     for name, (width, value) in points.items():
         figures |= {f"shrink_width_ps_{name}": width * 1e12, f"shrink_ps_{name}": value * 1e12}
@@ -380,7 +438,8 @@ def short_only(code):
     widest_run = short_run(setup, code, "2ns")
     widest = result(setup, widest_run)
     kept = {"2ns": (widest_run, widest)}
-    model, _ = short_model(setup, code, widest, kept)
+    gain, _ = neighbour_gain(setup, code, widest)
+    model, _ = short_model(setup, code, widest, gain, kept)
 
     # Gate output on its first pass, before the loop closes
     stretches = {}
@@ -402,21 +461,43 @@ def short_only(code):
     print("\n".join(measure.figure_lines(figures)))
 
 
+def half_step(setup):
+    """The model's short runs at the base step and again at half of it, at the code that the base
+    run's search chose: alpha and the model's unrounded N for 2 ns, and how far each moves."""
+    trim = search(setup)
+    base, _ = short_model(setup, trim.code, trim.tried[trim.code], trim.gain)
+    half = bench_setup("convert_half_step", setup.jobs, setup.step_ps / 2)
+    widest = result(half, short_run(half, trim.code, "2ns"))
+    gain, _ = neighbour_gain(half, trim.code, widest)
+    finer, _ = short_model(half, trim.code, widest, gain)
+    figures = {"code": trim.code, "step_ps": setup.step_ps, "half_step_ps": half.step_ps}
+    for name in ("alpha_ps", "model_laps_2ns", "model_n_2ns", "vbias_gain_per_v", "entry_departure_ps"):
+        figures |= {name: base[name], f"{name}_half": finer[name]}
+    figures["alpha_move_pct"] = abs(finer["alpha_ps"] / base["alpha_ps"] - 1) * 100
+    figures["model_laps_2ns_move_pct"] = abs(finer["model_laps_2ns"] / base["model_laps_2ns"] - 1) * 100
+    print("\n".join(measure.figure_lines(figures)))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once")
-    parser.add_argument("--half-step", action="store_true", help="half the maximum step of the shared settings")
+    parser.add_argument("--half-step", action="store_true",
+                        help="the model's short runs at the shared settings' step and at half of it, same code")
     parser.add_argument("--short-only", action="store_true", help="only the model's short runs, at --code")
     parser.add_argument("--code", type=int, help="trim code of --short-only (default: the corner's trimmed code)")
     options = parser.parse_args()
     if options.short_only:
         short_only(options.code if options.code is not None else trimmed_code(os.environ.get("SIGNOFF_CORNER", "")))
         return
-    setup = bench_setup("convert", options.jobs, settings_step_ps() / 2 if options.half_step else None)
+    setup = bench_setup("convert", options.jobs)
+    if options.half_step:
+        half_step(setup)
+        return
 
     # Model from short runs alone
-    code, tried, cpu_search = search(setup)
-    model, cpu_model = short_model(setup, code, tried[code])
+    trim = search(setup)
+    code = trim.code
+    model, cpu_model = short_model(setup, code, trim.tried[code], trim.gain)
     alpha, delay = model["alpha_ps"] * 1e-12, model["loop_delay_ns"] * 1e-9
 
     # Whole-macro conversions, compared with the model
@@ -429,6 +510,11 @@ def main():
         raise measure.MeasureError("the 2 ns conversion gave fewer than five laps")
     vdd_sw = measure.window(time, widest.waves["vdd_sw"], widest.leading[2], idle)
     vbias = measure.window(time, widest.waves["vbias"], PULSE_NS * 1e-9, idle)
+    # What the vbias kick does to N: each lap of the 2 ns conversion at its own mean vbias
+    # against vbias at rest, through the search's d ln(alpha) / d vbias
+    rest = rest_level(widest, PULSE_NS)
+    lap_levels = lap_map.lap_means(time, widest.waves["vbias"], widest.leading)
+    late = lap_levels[len(lap_levels) // 2:]
 
     figures = {
         "code": code,
@@ -440,8 +526,10 @@ def main():
         "whole_loop_delay_ns": measure.loop_delay(widest.leading) * 1e9,
         "min_vdd_sw": float(vdd_sw.min()),
         "vbias_excursion_uv": float(vbias.max() - vbias.min()) * 1e6,
+        "vbias_effect_counts": lap_map.vbias_effect(trim.gain, lap_levels, rest),
+        "vbias_late_shift_uv": float(late.mean() - rest) * 1e6,
         "cpu_s_2ns": runs["2ns"].cpu_s, "cpu_s_1ns": runs["1ns"].cpu_s, "cpu_s_0p2ns": runs["0p2ns"].cpu_s,
-        "cpu_s_search": cpu_search, "cpu_s_model_runs": cpu_model,
+        "cpu_s_search": trim.cpu_s, "cpu_s_model_runs": cpu_model,
         "step_ps": setup.step_ps,
     }
     reason = measure.rejection(model["model_n_2ns"], model["alpha_ps"], int(model["model_laps_0p2ns"]))

@@ -24,7 +24,9 @@ def study(method, reltol, step_ps, jobs):
     code = convert.start_code(setup.vdd)
     widest_run = convert.short_run(setup, code, "2ns")
     widest = convert.result(setup, widest_run)
-    model, cpu_model = convert.short_model(setup, code, widest)
+    gain, cpu_gain = convert.neighbour_gain(setup, code, widest)
+    model, cpu_model = convert.short_model(setup, code, widest, gain)
+    cpu_model += cpu_gain
     runs, found = convert.whole_runs(setup, code, model["alpha_ps"] * 1e-12, model["loop_delay_ns"] * 1e-9, ("2ns",))
     row = [method, f"{reltol:g}", f"{step_ps:g}", code, found["2ns"].count, f"{model['model_laps_2ns']:.2f}",
            f"{model['alpha_ps']:.3f}", f"{model['entry_ps_2ns']:.1f}", f"{model['entry_departure_ps']:.1f}",

@@ -141,5 +141,33 @@ class Count(unittest.TestCase):
                                    [(2e-9, 20 * PS), (1e-9, 20 * PS)])
 
 
+class Vbias(unittest.TestCase):
+    def test_lap_means_of_a_ramp(self):
+        time = np.linspace(0, 10e-9, 1001)
+        means = lap_map.lap_means(time, time * 1e6, [1e-9, 3e-9, 7e-9])
+        np.testing.assert_allclose(means, [2e-3, 5e-3], rtol=1e-6)
+
+    def test_lap_means_needs_two_edges(self):
+        with self.assertRaises(MeasureError):
+            lap_map.lap_means([0, 1], [0, 1], [0.5])
+
+    def test_gain_of_an_exponential(self):
+        # alpha = 20 ps exp(-15 / V (v - 0.5 V))
+        alphas = [20 * math.exp(-15 * 0.01), 20 * math.exp(-15 * 0.03)]
+        self.assertAlmostEqual(lap_map.log_gain(alphas, [0.51, 0.53]), -15, places=9)
+
+    def test_gain_needs_two_levels(self):
+        with self.assertRaises(MeasureError):
+            lap_map.log_gain([20, 21], [0.5, 0.5])
+
+    def test_at_rest_undoes_a_shift(self):
+        shifted = 20 * math.exp(-15 * 300e-6)
+        self.assertAlmostEqual(lap_map.at_rest(shifted, -15, 300e-6), 20, places=12)
+
+    def test_effect_in_counts(self):
+        # Ten laps 400 uV high at -15 / V each lose 0.6% less, so N rises by 0.06 counts.
+        self.assertAlmostEqual(lap_map.vbias_effect(-15, [0.5004] * 10, 0.5), 0.06, places=9)
+
+
 if __name__ == "__main__":
     unittest.main()

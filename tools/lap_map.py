@@ -80,3 +80,42 @@ def lap_losses(widths):
     if not np.all(np.isfinite(widths)):
         raise MeasureError("a lap width is not a number")
     return -np.diff(widths)
+
+
+# vbias during a conversion. The tails kick vbias as the pulse enters, and the kick decays
+# through the DAC's output resistance over tens of laps, so the fit laps of a short run see a
+# shifted vbias that the rest of a conversion does not.
+
+def lap_means(time, value, leading):
+    """Mean of a waveform over each lap, from one leading edge to the next (one fewer than edges)."""
+    time, value, leading = (np.asarray(each, float) for each in (time, value, leading))
+    if len(leading) < 2:
+        raise MeasureError("a lap's mean needs two leading edges")
+    if leading[0] < time[0] or leading[-1] > time[-1]:
+        raise MeasureError("a leading edge lies outside the waveform")
+    means = []
+    for start, stop in zip(leading[:-1], leading[1:]):
+        inside = (time > start) & (time < stop)
+        span = np.concatenate(([start], time[inside], [stop]))
+        levels = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+        means.append(np.trapezoid(levels, span) / (stop - start))
+    return np.array(means)
+
+
+def log_gain(alphas, levels):
+    """d ln(alpha) / d vbias between two codes, from their alpha and their vbias at rest."""
+    (alpha_a, alpha_b), (level_a, level_b) = alphas, levels
+    if not (alpha_a > 0 and alpha_b > 0) or level_a == level_b:
+        raise MeasureError(f"no gain from alpha {alphas} at vbias {levels}")
+    return (math.log(alpha_a) - math.log(alpha_b)) / (level_a - level_b)
+
+
+def at_rest(alpha, gain, shift):
+    """alpha measured with vbias shifted by shift from its value at rest, taken back to rest."""
+    return alpha * math.exp(-gain * shift)
+
+
+def vbias_effect(gain, lap_levels, rest):
+    """Counts that vbias moves N by over the given laps: each lap loses alpha (1 + gain dv) instead
+    of alpha, so the count changes by minus the sum of gain dv."""
+    return float(-gain * np.sum(np.asarray(lap_levels, float) - rest))
