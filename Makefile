@@ -61,7 +61,7 @@ SLOWEST := ss_1p08V_70C
 JOBS ?= $(shell nproc)
 
 # Decks that no row of the specification uses: the dither levels and the admission
-# cases, at tt and the slowest corner in CI, and at every corner in blocks-all
+# cases, at tt and the slowest corner in blocks, and at every corner in blocks-all (neither in CI)
 BLOCK_BENCHES := dither admission
 blocks: all
 	signoff sim signoff/tdc.toml $(BLOCK_BENCHES) --corner tt_1p20V_27C,$(SLOWEST) -j $(JOBS) --out $(BUILD)/signoff/blocks

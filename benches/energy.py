@@ -24,9 +24,12 @@ ARM_NS = 3.0
 SLOT_AFTER_BUSY_NS = 80.0
 LAP_HIGH_NS = 0.4
 
+# Longer than the loop delay at any corner (5.8 ns at ss_1p08V_70C, trim_step)
+SLOWEST_LOOP_NS = 6.5
+
 # Only charge is taken from the counter's run, which the solver's own step control
 # resolves, so its maximum step is longer than the ring's.
-COUNTER_STEP_PS = 50.0
+COUNTER_STEP_PS = 100.0
 
 
 def counter_deck(setup, laps, period_ns):
@@ -71,15 +74,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args()
     setup = convert.bench_setup("energy", 1)
-    code, tried, cpu_trim = convert.search(setup)
-    alpha = measure.lap_slope(tried[code].widths)[0]
-    delay = measure.loop_delay(tried[code].leading)
+    # The code that trimmed the schematic at this supply (convert's search picks it in CI and
+    # prints it), as in the wake, dither and admission decks; the run needs no search of its own.
+    code = convert.start_code(setup.vdd)
 
-    # The run goes on past busy's fall to the end of the slot.
+    # The run goes on past busy's fall to the end of the slot. Its stop time only caps it, so
+    # it takes the lowest alpha that a trim accepts and the slowest loop of any corner.
     width = convert.WIDTHS_NS["2ns"]
-    laps_ns = (math.ceil(1.1 * width * 1e-9 / alpha) + 6) * delay * 1e9
+    laps_ns = (math.ceil(1.1 * width * 1e3 / measure.ACCEPTED_ALPHA_PS[0]) + 6) * SLOWEST_LOOP_NS
     run = convert.Run("macro_2ns", code, width, short=False, stop_ns=convert.PULSE_NS + laps_ns + SLOT_AFTER_BUSY_NS + 100,
-                      busy_after_ns=convert.PULSE_NS + 1.5 * delay * 1e9, slot_after_ns=SLOT_AFTER_BUSY_NS + 5)
+                      busy_after_ns=convert.PULSE_NS + 1.5 * SLOWEST_LOOP_NS, slot_after_ns=SLOT_AFTER_BUSY_NS + 5)
     convert.simulate(setup, [run])
     found = convert.result(setup, run)
     time, supply = found.waves["time"], found.waves["supply"]
@@ -89,13 +93,15 @@ def main():
         raise measure.MeasureError(f"the run ends at {time[-1] * 1e9:.1f} ns, before the slot at {slot_end * 1e9:.1f} ns")
     inside = (time >= ARM_NS * 1e-9) & (time <= slot_end)
     e_macro = -np.trapezoid(supply[inside], time[inside]) * setup.vdd
+    # The counter is clocked at the conversion's own loop delay.
+    delay = measure.loop_delay(found.leading)
     e_counter = counter_deck(setup, found.count, delay * 1e9)
 
     figures = {"code": code, "n_2ns": found.count, "slot_ns": (slot_end - ARM_NS * 1e-9) * 1e9,
                "e_macro_pj": e_macro * 1e12, "e_counter_pj": e_counter * 1e12,
                "e_conv_pj": (e_macro + e_counter) * 1e12,
                "mean_current_ma": e_macro / setup.vdd / (slot_end - ARM_NS * 1e-9) * 1e3,
-               "cpu_s_trim": cpu_trim, "cpu_s_2ns": run.cpu_s}
+               "loop_delay_ns": delay * 1e9, "cpu_s_2ns": run.cpu_s}
     print("\n".join(measure.figure_lines(figures)))
 
 

@@ -56,13 +56,15 @@ xcounter lap clear_n q0 q1 q2 q3 q4 q5 q6 q7 vdd_sw 0 lap_counter_cells
 .save v(VDD) v(vdd_sw) v(xdut.vbias) v(xdut.loop) v(busy)
 
 * Nothing in the ring is timed here, only settling over microseconds, so the step may grow
-* to 0.25 ns. With 1 ns the run stopped on a too small step at tt as the ring woke up.
+* to 1 ns. An earlier ring stopped on a too small step at tt with 1 ns as it woke up; the
+* present one wakes at every corner with 1 ns, and t_ready is within 0.05 ns of the figure
+* at 0.25 ns there (design failures).
 * The final levels are read at t_end, 1.95 us after the release, and must have stopped
 * moving over the last 200 ns.
 .csparam t_end=2u t_before=1.8u
 
 .control
-tran 100p $&t_end 0 0.25n
+tran 100p $&t_end 0 1n
 let release = 50.025n
 let supply = -1
 meas tran supply find v(VDD) at=$&t_end
