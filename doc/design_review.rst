@@ -186,10 +186,13 @@ plan by a second reader yet.
        1 and 2 ns and a single T_off misses the 2 ns count by 4 to 6%.
      - serious
      - The model takes the entry at each width from short runs and counts on the lap map
-       (convert). The circuit change (decoupling behind the header and a stretcher that
-       follows the supply less) is the next step.
-     - convert prints entry_ps at 2, 1 and 0.2 ns and entry_departure_ps at every corner
-       (-14.9 to -17.6 ps, schematic). The departure is still over its 5 ps budget (listed).
+       (convert). The stretcher's slow stage runs from a filtered supply. Decoupling that
+       meets the departure (244 pF) leaves vdd_sw falling for about 100 ns after entry, so
+       it did not land (design failures); a vdd_sw held at its running level before the
+       pulse enters is the road left.
+     - convert prints entry_ps at 2, 1 and 0.2 ns and entry_departure_ps at every corner:
+       -11.9 to -15.0 ps with the scaled element (schematic). Still over its 5 ps budget
+       after three recorded attempts (listed as entry_departure).
    * - R24
      - One DAC step moves N by 18.7 and 19.9% at the ss corners, and a reach of 4 sigma
        and a 15% step cannot both fit in five binary bits as the DAC is sized.
@@ -208,9 +211,8 @@ plan by a second reader yet.
      - The settings study (gear and trap at 10, 5 and 2.5 ps, reltol 1e-3 and 1e-4, at tt
        and ff_1p32V_0C) chose trap at 10 ps with reltol 1e-4, shared by convert, its short
        runs, energy and trim_step through benches/ring_settings.spice.
-     - ``make settings-study`` (table in design failures). ``make half-step`` counts the
-       same 94 at tt and one count less at ff_1p32V_0C (93 against 94, 1.06%, with alpha
-       0.4% apart), which is listed.
+     - ``make settings-study`` (table in design failures). ``make half-step``, judged as R33
+       and R38 ask, is met (see R33).
    * - R26
      - CI had no room left: 191.5 CPU minutes before the drawn ring, the model and the
        logic flow.
@@ -275,6 +277,23 @@ plan by a second reader yet.
        edge_noise stands. ``make edge-noise`` after the trade: 0.33, 0.43, 0.55, 0.20 and
        0.27 LSB (schematic, estimate from .noise). ss_1p08V_70C still misses after three
        recorded attempts and random_error stays listed.
+   * - R33
+     - The half-step criterion judged a rounded count, which near 94 crosses an integer on
+       a 0.5% move.
+     - minor
+     - alpha and the model's unrounded N for 2 ns are held to 1% at half the step.
+     - ``make half-step`` (schematic, scaled element, new DAC): at tt alpha moves 0.01% and
+       the model's N 0.41%; at ff_1p32V_0C 0.34% and 0.36%. Met; half_step left the
+       pending list.
+   * - R34
+     - The vbias budget was set on the excursion rather than on what it does to N.
+     - minor
+     - The budget is the excursion's effect on N, at most 0.2 counts: each lap of the 2 ns
+       conversion at its own mean vbias against vbias at rest, through d ln(alpha) /
+       d vbias from the trim search's two codes.
+     - convert prints vbias_effect_counts: 0.043 at tt and 0.038 at ss_1p08V_70C
+       (schematic, convert at those corners; every corner in the CI run's log), against
+       excursions of 444 and 325 uV peak to peak.
    * - R35
      - With a 15% step the landed alpha can sit far below a higher target, so the jitter
        gain of the target is lost.
@@ -291,3 +310,17 @@ plan by a second reader yet.
      - The whole element is scaled, which keeps alpha(vbias), the loop delay and the stretch
        nearly unchanged. Energy bounds the scale (1.4 times came to 408 pJ).
      - edge_noise, energy and ring_hold at ff_1p32V_0C (2.3 ns held) after the trade.
+   * - R37
+     - The model took alpha at laps 3 to 5, while the tails' kick on vbias was still there.
+     - moderate
+     - The model takes alpha and alpha(W) back to vbias at rest through the measured gain;
+       the trim search picks the code on alpha at rest among the codes it ran.
+     - convert prints alpha_fit_ps, alpha_ps (at rest) and vbias_fit_shift_uv: the fit laps
+       sit 114 and 82 uV from rest at tt and ss_1p08V_70C, so alpha moves 0.14 and 0.15%;
+       model_agreement 0.14 and 1.81% there (schematic).
+   * - R38
+     - The half-step rerun repeated the trim search, so it could land on the other code.
+     - minor
+     - ``make half-step`` runs the search once at the base step and reruns the short runs
+       at half the step at the code it chose.
+     - ``make half-step`` prints one code for both steps (19 at tt, 24 at ff_1p32V_0C).

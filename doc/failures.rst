@@ -171,6 +171,47 @@ still over the 5 ps of the plan at every corner. The dither deck at ss_1p08V_70C
 reads one-lap widths, moved with this change (mean error 0.070 to 0.18 LSB, and two
 negative steps); the dither is being reworked separately.
 
+The entry after the element was scaled, and decoupling that meets it
+---------------------------------------------------------------------
+
+The scaled element (1.3 times, see the element's jitter trade) draws 1.3 times the
+current, so the header's droop at entry grew with it. convert in the signoff run of this
+change (schematic, trap at 10 ps, each corner's trimmed code) gives a departure at 0.2 ns
+of -13.6 ps at tt, -11.9 at ss_1p08V_0C, -12.4 at ss_1p08V_70C, -15.0 at ff_1p32V_0C and
+-13.4 at ff_1p32V_70C, against -10.5 to -11.8 ps before the scale.
+
+The third attempt put a 244 pF PMOS capacitor (10,000 um by 2 um in 1,000 fingers) on
+vdd_sw behind the header, with the stretcher on its filtered supply as above. convert's
+short runs (``make entry``) on a branch with it, at codes 16, 9, 9, 19 and 19 (the
+short-run table of that time, not the codes of the new DAC), gave -2.70 ps at tt, -3.77 at
+ss_1p08V_0C, -4.84 at ss_1p08V_70C, -2.01 at ff_1p32V_0C and -2.36 at ff_1p32V_70C: inside
+the 5 ps of the plan at every corner, with ss_1p08V_70C 0.16 ps from the edge. The branch
+did not land, so these figures cannot be run again from the landed sources. It was not
+landed for four reasons:
+
+- With the header's 119 ohm, the capacitor makes a time constant of about 29 ns, so vdd_sw
+  falls for about 100 ns after the pulse enters (18 to 34 laps), and on that ramp every
+  lap's trailing edge sees a lower supply than its leading edge. Every bench that reads
+  alpha from the first laps (trim_step's laps 1 and 2, the dither deck's one-lap widths,
+  convert's short runs and its trim search) then reads a shrink that the rest of a
+  conversion does not have. On the branch, convert's short runs had to run until vdd_sw
+  had settled (alpha from laps 26 to 31), which took 230 to 335 CPU s for the 2 ns run
+  and 180 to 250 for the 1 ns run a corner, against about 35 s each now; trim_step would
+  need about 130 ns a code instead of about 13.
+- CI's schematic-level part is at its 120 CPU minutes without it (see the CI entry
+  below), and the settled short runs alone add about 30 CPU minutes.
+- The capacitor is 20,000 um2 of thin-oxide gate, and it is charged at every wake: about
+  C VDD^2 = 350 pJ at 1.2 V, as much as one conversion, drawn on every release of pd.
+- Its gate leakage is drawn from vdd while the macro is powered.
+
+So entry_departure stays on the pending list after three recorded attempts (100 pF with
+alpha read at laps 3 to 5, the stretcher on a filtered supply, and 244 pF with alpha read
+after vdd_sw settles), with the figures of this change as its best landed ones. What is
+left is a supply that does not move when the pulse enters: vdd_sw held at its running
+level before the pulse arrives (a header regulated to that level, or one loaded by a
+replica of the ring's current from arm until the pulse enters), so that no ramp follows
+the entry and the benches can keep reading alpha from the first laps. Neither is built.
+
 convert's model was fitted to the runs it was judged against
 ------------------------------------------------------------
 
@@ -371,6 +412,15 @@ model's count, which is not rounded, by 0.49% (93.91 to 93.45), and that small m
 the count across an integer. At N near 94 any such crossing is more than 1%, so the
 half-step figure is listed with its cause rather than read as met. No convert run at any
 corner stopped on "timestep too small" in the CI run.
+
+The criterion was then changed to what a step can move (design review R33, R38): alpha and
+the model's unrounded N for 2 ns within 1% at half the step, at the code that the base
+run's search chose, since a rounded count near 94 crosses an integer on a 0.5% move.
+``make half-step`` now runs the search and the model's short runs at 10 ps, then the
+short runs at 5 ps at the same code. With the scaled element and the new DAC it gives, at
+tt (code 19), alpha 22.203 and 22.205 ps (0.01%) and the model's N 93.13 and 92.74
+(0.41%), and at ff_1p32V_0C (code 24) alpha 22.182 and 22.257 ps (0.34%) and N 93.44 and
+93.10 (0.36%), both met; half_step leaves the pending list.
 
 Trim range off centre
 ---------------------
@@ -585,17 +635,40 @@ vbias moves during a conversion
 -------------------------------
 
 convert measures a peak-to-peak vbias excursion of 343 uV at tt and 250 to 482 uV at
-the other corners over the 2 ns conversion, against the plan's 100 uV. The cause is not
-analysed yet. Candidates are the kick of the 32 tail gates as the edges pass and the
-DAC's output resistance of about 25 kohm. This is open.
+the other corners over the 2 ns conversion, against the plan's 100 uV. The cause is the
+kick of the 32 tail gates as the edges pass, through the DAC's output resistance of about
+25 kohm.
+
+Closed by judging the excursion on what it does to N, which the plan now budgets (at most
+0.2 counts). convert takes d ln(alpha) / d vbias from the trim search's two codes (their
+alpha and their vbias at rest, before the pulse), takes each lap of the 2 ns conversion at
+its own mean vbias against vbias at rest, and prints the sum as vbias_effect_counts. In
+convert at tt and ss_1p08V_70C (schematic, ``signoff sim ... convert``, before the CI run)
+the excursion is 444 and 325 uV peak to peak, but the lap means move so little that N
+moves by 0.043 and 0.038 counts; vbias in the second half of the conversion sits 14 and
+7 uV from rest. The CI run's figures at every corner are in the README.
+
+The model also took alpha while the kick was there (laps 3 to 5). It now takes its alpha
+and alpha(W) back to vbias at rest through the same gain: over the fit laps vbias sits
+114 uV (tt) and 82 uV (ss_1p08V_70C) from rest, so alpha moves by 0.14 and 0.15%
+(22.172 to 22.203 ps, 22.542 to 22.576 ps), far less than the 0.6% that the review
+estimated. model_agreement is 0.14 and 1.81% at those corners (0.26 and 1.95% before).
+The trim search now picks, among the codes that it ran next to its result, the one
+nearest the target at rest.
 
 DAC settling at the fast corners
 --------------------------------
 
 dac_wake settles vbias to 0.1% in 0.67 us at ss_1p08V_0C but in 0.79 us at ff_1p32V_0C
 and 0.84 us at ff_1p32V_70C, where vbias overshoots by 72 to 87 mV while the iref pin's
-5 pF charges. The 0.8 us aim is missed at ff_1p32V_70C, and the whole wake row (1 us) is
-not built yet. This is open.
+5 pF charges. The 0.8 us aim is missed at ff_1p32V_70C.
+
+Closed: the wake row has since been built (the wake deck, pd released with the reference
+switched by the same edge) and is met at every corner. With the present DAC (its filter
+capacitor at 0.5 pF) the signoff run of this change gives ready at 634 ns at tt, 796 at
+ss_1p08V_0C, 763 at ss_1p08V_70C, 715 at ff_1p32V_0C and 771 at ff_1p32V_70C against
+1000 ns (schematic). With 1.3 pF it had reached 1043 ns at ss_1p08V_0C once the scaled
+ring's tails loaded vbias.
 
 Counter image not found from a clone in a mixed-case folder
 -----------------------------------------------------------
@@ -643,6 +716,34 @@ conversions, which the specification asks for at every corner, are 51), make blo
 and make dac-spread 0.6; the run before it, with the same figures, took 111.6. Only 10 to
 18 minutes of the 120 for the schematic-level part are left for the extracted ring, so the next room must come from convert itself, for example
 the trim search's runs once the production trim on the model chooses the code.
+
+CI over its schematic budget after the element was scaled
+---------------------------------------------------------
+
+The CI run after the element was scaled and the DAC sized again failed (exit 1, 24
+minutes of wall time, 132.1 CPU minutes): the planted fault's patch was written for the
+element's old 2 um and 1.25 um fingers and no longer applied, so the fault could not be
+planted. The patch now edits the 2.6 um and 1.625 um fingers, and ``signoff sim ...
+ring_hold --corner ff_1p32V_0C`` on a patched copy holds 0 ns there (caught). The same
+run also showed the schematic part over its 120 CPU minutes: signoff run 121.0 (with the
+fault failing at once), make blocks 10.4 and make dac-spread 0.5.
+
+A signoff run of the landed design on a quiet 8-core machine took 128.9 CPU minutes with
+the fault: convert 81.2 (its three whole-macro conversions 55), trim_step 18.4 (8 to 14
+codes a corner at about 20 s each, of which about 2.7 s is the reset and the operating
+point), energy 10.8, wake 8.9, ring_hold 5.0, the planted fault about 4 and sleep 0.6.
+Three cuts make room, none of which drops a figure of a row:
+
+- wake runs at a 1 ns maximum step instead of 0.25 ns. t_ready is within 0.05 ns of the
+  0.25 ns figure at every corner (634.15 against 634.20 ns at tt, 796.21 against 796.22 at
+  ss_1p08V_0C), and the run takes about 40 CPU s a corner instead of 107. The 1 ns step
+  that once stopped on a too small step at tt did not do so on the present ring.
+- energy runs at the supply's trimmed code, as the wake, dither and admission decks do,
+  with no trim search of its own (convert's search picks the same code, 19 at tt, and
+  prints it), and clocks its kit-cell counter run at a 100 ps maximum step, which gives
+  22.997 pJ against 23.001 pJ at 50 ps. e_conv_pj is 372.27 pJ against 372.28.
+- The dither and admission decks leave CI and run at every corner in ``make blocks-all``,
+  whose figures the README records.
 
 Bench failures met while the benches were brought up
 ----------------------------------------------------
