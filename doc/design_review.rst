@@ -221,17 +221,19 @@ plan by a second reader yet.
        signoff's -j at the core count, wake to 2 us, fewer ring_hold runs, dither and
        admission at tt and the slowest corner in CI (all five in ``make blocks-all``), and
        the edge noise deck outside CI.
-     - CI's log prints the CPU minutes of each part: 102.1 in all in the last run
-       (signoff run 94.1, make blocks 7.3, make dac-spread 0.6), 19 minutes of wall time
-       on 8 cores, and 111.6 in the run before it. That leaves 10 to 18 CPU minutes of
-       the schematic part's 120 for the extracted ring, which is little.
+     - CI's log prints the CPU minutes of each part. With the scaled element, the new DAC
+       and the fault, the last CI run took 137.1 in all (signoff run 136.1, make dac-spread
+       0.9), 24.5 minutes of wall time on 8 cores, after wake's step went to 1 ns, energy
+       lost its trim search and dither and admission left CI. The schematic part is over
+       its 120 (listed as ci_budget).
    * - R27
      - convert's model took T_off from the whole-macro 0.2 ns count and predicted the 2 ns
        count from it, so model_agreement judged a fit, not a model.
      - serious
      - The model's alpha, entry and end come from short runs alone (a few laps of 2 and
        1 ns, the whole life of a 0.2 ns pulse), counted on the lap map.
-     - convert's model_error_pct at every corner: 0.09 to 1.8% (schematic), met.
+     - convert's model_error_pct at every corner: 0.14 to 1.81% in the last CI run
+       (schematic), met.
    * - R28
      - A dither unit set by a plain gate cannot hold s inside alpha/12 to alpha/4.5 over
        the corners.

@@ -745,6 +745,24 @@ Three cuts make room, none of which drops a figure of a row:
 - The dither and admission decks leave CI and run at every corner in ``make blocks-all``,
   whose figures the README records.
 
+The CI run after these cuts (fresh clone, empty HOME, 8 cores) still took 137.1 CPU
+minutes: signoff run 136.1, make dac-spread 0.9. The same benches ran slower than in the
+signoff run above: convert 91.0 minutes against 81.2 (the 2 ns conversion at
+ss_1p08V_70C 744 CPU s against 610, and 668 against 577 at ss_1p08V_0C), energy's 2 ns
+conversion 610 s against 493, so the machine moves these figures by 10 to 20% from run to
+run. Most of the rise since the last landing is the machine, not the design: convert at
+tt on the sources of that landing (commit 3a93f9e, code 16), run alone on this machine in
+this session, took 893 CPU s with its 2 ns conversion at 460 s, where that landing's CI run
+gave 359 s for the same conversion; the present design takes 933 to 1033 s a corner at tt
+with its 2 ns conversion at 481 to 491 s. The short 2 ns run at tt took 49.8 CPU s with the
+landing's netlists and 45.3 s with the present ones, run side by side. The schematic part
+stays over its 120
+CPU minutes and is listed as ci_budget. What is left to cut is inside the rows: convert's
+three whole-macro conversions at five corners (the specification asks for each) are 76
+minutes, its trim search and short runs 15, trim_step 18 and energy 10. The trim search's
+runs and part of trim_step can go once the production trim on the model chooses the code,
+which is not built yet.
+
 Bench failures met while the benches were brought up
 ----------------------------------------------------
 

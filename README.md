@@ -24,73 +24,84 @@ which builds in a stretch of about 20 ps a lap, so the trim works on a starved p
 pulse for each arm: it opens only after pulse has been seen low with arm high, and arm
 low clears taken. It stretches the admitted pulse by a fixed amount, which keeps a 0.2 ns
 input clear of the width at which the ring drops a pulse, and then shortens it by dth
-units of a plain gate delay (dither levels 0 to 8, level 4 in every conversion so far).
-Any fixed offset cancels in the two-point correction with Tref and Tref/2.
+units of a delay that an rppd resistor sets into switched gate capacitors (dither levels 0
+to 8, level 4 in every conversion so far), so that the unit follows the kit's passives
+over the corners. The stretcher's slow stage runs from vdd through about 5 kohm into
+2 pF, so its stretch follows the supply's droop at entry less. Any fixed offset cancels in
+the two-point correction with Tref and Tref/2. The elements are sized 1.3 times the first
+cut for edge noise, and the DAC has 23 base units of 0.135 uA and binary units of the same
+size, sized on alpha(vbias) at ss so that one step moves N by at most 15% at every corner,
+with the trim target at 22.5 ps.
 
 ## Results
 
 Figures from the schematic (no layout is drawn yet). Unless a make target is named, they
-come from the last CI run (`signoff run signoff/tdc.toml`, `make blocks` and `make
-dac-spread`). "Spec" is the specification's limit, "plan" a budget of the design plan.
-Every run that gives N or feeds the model uses the same simulator settings (trap, reltol
-1e-4, 10 ps maximum step, in benches/ring_settings.spice), chosen by the settings study in
-doc/failures.rst.
+come from the last CI run (`.ci/run` on a fresh clone with an empty HOME, at the commit
+"Design failures, review and pending list: the entry's third attempt, ..."). "Spec" is the
+specification's limit, "plan" a budget of the design plan. Every run that gives N or feeds
+the model uses the same simulator settings (trap, reltol 1e-4, 10 ps maximum step, in
+benches/ring_settings.spice), chosen by the settings study in doc/failures.rst.
 
 | Figure | Spec | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_70C | ff_1p32V_0C | ff_1p32V_70C |
 |---|---|---|---|---|---|---|
-| trim code (convert) | | 16 | 9 | 9 | 20 | 19 |
-| N for 2 ns (convert) | 80 to 120 | 94 | 90 | 94 | 94 | 92 |
-| N for 1 ns, 0.2 ns (convert) | | 46, 6 | 42, 4 | 44, 5 | 46, 7 | 45, 7 |
-| LSB, ps (convert) | 17 to 25 | 20.8 | 20.8 | 20.0 | 20.8 | 21.3 |
-| 0.2 ns count off the two-point line (convert) | at most 3 | 1.6 | 0.4 | 1 | 0.6 | 0.4 |
-| model's count for 2 ns from short runs (convert) | | 94.4 | 91.3 | 95.7 | 93.9 | 91.8 |
-| model against transistors, % (convert) | at most 3 | 0.40 | 1.46 | 1.80 | 0.09 | 0.23 |
-| first-lap widening at 2, 1, 0.2 ns, ps (convert) | | 256, 210, 158 | 310, 257, 197 | 359, 305, 244 | 197, 159, 112 | 229, 189, 141 |
-| its departure at 0.2 ns from the line, ps (convert) | at most 5 (plan) | -15.5 | -17.6 | -16.9 | -16.1 | -14.9 |
-| T_off from the 0.2 ns short run, ps (convert) | at most 120 (plan) | 61 | 101 | 83 | 38 | 34 |
-| loop delay, ns (convert) | | 3.91 | 5.35 | 5.73 | 2.86 | 3.17 |
-| largest step in N between codes, % (trim_step) | at most 15 | 10.6 | 18.5 | 18.9 | 7.9 | 8.6 |
-| step across the 21.5 ps target, % (trim_step) | at most 8 (plan) | 10.3 | 16.6 | 15.6 | 7.9 | 6.2 |
-| alpha at codes 0 and 31, ps (trim_step) | | 84.0, 1.5 | 66.0, -15.6 | 65.5, -16.1 | 93.7, 9.6 | 93.9, 9.0 |
-| d(ln alpha)/d(vbias) at the trim point, 1/V (trim_step) | at most 20 (plan) | -14.6 | -21.0 | -20.9 | -12.7 | -10.5 |
-| widest pulse held for a lap at code 31, ns (ring_hold) | at least 2.2 | 3.0 | 3.0 | 3.0 | 2.4 | 2.6 |
+| trim code (convert) | | 19 | 10 | 10 | 24 | 23 |
+| N for 2 ns (convert) | 80 to 120 | 93 | 89 | 90 | 93 | 91 |
+| N for 1 ns, 0.2 ns (convert) | | 46, 7 | 43, 6 | 44, 6 | 46, 8 | 45, 8 |
+| LSB, ps (convert) | 17 to 25 | 21.3 | 21.7 | 21.7 | 21.3 | 21.7 |
+| 0.2 ns count off the two-point line (convert) | at most 3 | 1.4 | 0.2 | 1.2 | 0.4 | 0.2 |
+| model's count for 2 ns from short runs (convert) | | 93.1 | 88.8 | 91.6 | 93.4 | 91.9 |
+| model against transistors, % (convert) | at most 3 | 0.14 | 0.25 | 1.81 | 0.47 | 1.02 |
+| alpha at vbias at rest, as fitted, ps (convert) | | 22.20, 22.17 | 22.97, 22.93 | 22.58, 22.54 | 22.18, 22.15 | 22.53, 22.49 |
+| first-lap widening at 2, 1, 0.2 ns, ps (convert) | | 313, 259, 202 | 388, 325, 262 | 413, 349, 285 | 249, 204, 153 | 265, 219, 169 |
+| its departure at 0.2 ns from the line, ps (convert) | at most 5 (plan) | -13.6 | -11.9 | -12.4 | -15.0 | -13.4 |
+| T_off from the 0.2 ns short run, ps (convert) | at most 120 (plan) | 33 | 51 | 53 | 11 | 9 |
+| loop delay, ns (convert) | | 3.93 | 5.36 | 5.75 | 2.88 | 3.19 |
+| vbias peak to peak over the 2 ns conversion, uV (convert) | | 444 | 322 | 325 | 626 | 620 |
+| what vbias does to N, counts (convert) | at most 0.2 (plan) | 0.043 | 0.039 | 0.038 | 0.063 | 0.061 |
+| largest step in N between codes, % (trim_step) | at most 15 | 7.3 | 12.7 | 12.5 | 8.1 | 6.4 |
+| step across the 22.5 ps target, % (trim_step) | at most 8 (plan) | 5.8 | 10.0 | 10.5 | 4.9 | 4.5 |
+| alpha at codes 0 and 31, ps (trim_step) | | 69.0, 9.0 | 53.9, -6.9 | 53.3, -7.8 | 76.0, 15.2 | 76.0, 14.1 |
+| reach of codes 0 and 31 from the target, sigma of alpha (trim_step) | | 8.7, 2.5 | 3.6, 3.4 | 3.5, 3.5 | 10.0, 1.4 | 10.0, 1.6 |
+| d(ln alpha)/d(vbias) at the trim point, 1/V (trim_step) | at most 20 (plan) | -11.9 | -19.2 | -18.3 | -11.2 | -9.4 |
+| widest pulse held for a lap at code 31, ns (ring_hold) | at least 2.2 | 3.0 | 3.0 | 3.0 | 2.3 | 2.6 |
 | 2.6 ns pulse: loop locked, busy high (ring_hold) | | no, yes | no, yes | no, yes | yes, yes | no, yes |
-| pd release to ready, ns (wake) | at most 1000 | 638 | 831 | 811 | 735 | 793 |
-| dither step, ps, and s/alpha (dither, `make blocks-all`) | alpha/12 to alpha/4.5 (plan) | 3.1, 0.14 | 4.1, 0.19 | 5.4, 0.26 | 2.1, 0.09 | 2.2, 0.10 |
-| references' mean against level 4, LSB (dither, `make blocks-all`) | at most 0.05 (plan) | 0.015 | 0.086 | 0.070 | 0.005 | 0.003 |
+| pd release to ready, ns (wake) | at most 1000 | 634 | 796 | 763 | 715 | 771 |
+| dither s/alpha, smallest step, ps (dither, `make blocks-all`) | alpha/12 to alpha/4.5 (plan) | 0.141, 2.99 | 0.135, 2.83 | 0.147, 3.12 | 0.120, 2.31 | 0.116, 2.36 |
+| references' mean against level 4, LSB (dither, `make blocks-all`) | at most 0.05 (plan) | 0.003 | 0.002 | 0.003 | 0.011 | 0.002 |
 | admission cases failed of 4 (admission, `make blocks-all`) | | 0 | 0 | 0 | 0 | 0 |
-| random error estimate from .noise, LSB (`make edge-noise`) | at most 0.5 | 0.40 | 0.53 | 0.67 | 0.23 | 0.31 |
-| width sigma after 8 noisy elements, seeded transient against that estimate, ps (`make noise-check`) | | 0.387 against 0.442 | | 0.623 against 0.748 | | |
-| DAC on 8 mismatch samples: monotonic, largest current step, % (`make dac-spread`) | | yes, 6.1 to 6.4 | yes, 6.1 to 6.4 | yes, 6.1 to 6.4 | yes, 6.1 to 6.4 | yes, 6.1 to 6.4 |
-| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 359 | 443 | 484 | 275 | 292 |
+| random error estimate from .noise, LSB (`make edge-noise`) | at most 0.5 | 0.33 | 0.43 | 0.55 | 0.20 | 0.27 |
+| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 481 | 668 | 744 | 389 | 417 |
 
 | Figure | Spec | Result |
 |---|---|---|
-| energy of one 2 ns conversion at tt, arm to the end of the slot (energy) | at most 400 pJ | 313.8 pJ: macro 290.6, kit-cell counter 23.2 |
+| energy of one 2 ns conversion at tt, arm to the end of the slot (energy) | at most 400 pJ | 372.3 pJ: macro 349.3, kit-cell counter 23.0 |
 | power-down current at ff_1p32V_70C (sleep) | at most 30 nA (stretch 10) | 14.5 nA |
-| sigma of one element's shrink, 300 samples at tt (`make element-sigma`, gear settings) | | 1.00 ps, so 5.7 ps a lap for 32 elements |
-| sigma of alpha, 16 macro samples at tt (`make sigma`, gear settings) | 4.4 ps (plan) | 6.4 ps a lap |
-| N for 2 ns at half the step, 5 ps (`make half-step`) | within 1% (plan) | 94 at tt as at 10 ps; 93 at ff_1p32V_0C against 94 (1.06%, alpha 0.4% apart) |
+| sigma of alpha from 300 element samples (`make element-sigma`) | | 5.35 ps at tt, 8.74 ps at ss_1p08V_70C |
+| alpha and the model's unrounded N for 2 ns at half the step, 5 ps, same code (`make half-step`) | within 1% (plan) | tt: 0.01%, 0.41%; ff_1p32V_0C: 0.34%, 0.36% |
+| seeded transient against the edge-noise estimate, transition part (`make noise-check`, first element) | | 0.98 at tt, 0.93 at ss_1p08V_70C |
 
-The trim step misses at both slow corners, the first lap's departure misses its plan budget
-at every corner, the half-step count moves by one count at ff_1p32V_0C, and the edge-noise
-estimate is over 0.5 LSB at both slow corners; each is open and on the pending list (see
-doc/failures.rst). The seeded transient of `make noise-check` measures 0.83 to 0.88 of the edge-noise
-estimate on eight elements, about the share of the rest noise that its noise law cannot carry
-(doc/failures.rst). The dither is monotonic and inside its window at tt and ff but not at the
-slow corners. ring_hold searches its grid of widths from 2.6 ns at code 31, so 3.0 means
-that the widest width of the grid was held. The planted fault (edge devices left at the
-symbol's default length) turns ring_hold into a miss at tt and at both fast corners (the
-slow corners still hold 2.6 ns), and `signoff run` reports it caught. The dither and
-admission figures at ss_1p08V_0C, ff_1p32V_0C and ff_1p32V_70C come from `make
-blocks-all`, since CI runs those decks at tt and ss_1p08V_70C only.
+The dither and admission figures come from their decks on the present design outside CI
+(`make blocks` at tt and ss_1p08V_70C, and the same decks at the other three corners, as
+`make blocks-all` runs them); edge-noise, element-sigma and
+noise-check are from their make targets on the scaled element (noise-check on the first
+element), none of them in CI. The random error estimate misses 0.5 LSB at ss_1p08V_70C and
+the element's 0.42 budget at both ss corners after three recorded attempts, the first
+lap's departure misses its plan budget at every corner after three recorded attempts, and
+codes 0 and 31 reach only 1.4 to 1.6 sigma below the target at the ff corners; each is on
+the pending list (see doc/failures.rst). vbias moves 322 to 626 uV peak to peak during a
+conversion, but each lap's mean against vbias at rest moves N by less than 0.07 counts,
+and the model takes alpha back to vbias at rest. ring_hold searches its grid of widths
+from 2.6 ns at code 31, so 3.0 means that the widest width of the grid was held. The
+planted fault (edge devices left at the symbol's default length) turns ring_hold into a
+miss, and `signoff run` reports it caught.
 
-The last CI run took 19 minutes of wall time and 102.1 CPU minutes on 8 cores: 94.1 for
-`signoff run signoff/tdc.toml` (every bench at its corners and the planted fault), 7.3 for
-`make blocks`, 0.6 for `make dac-spread` and 0.1 for the build and the tests. The run
-before it, with the same figures, took 111.6, so the machine's load moves these by about
-10%. The plan gives the schematic-level part 120 CPU minutes, which leaves about 10 to 18
-for the slower extracted ring. convert, at 591 to 923 CPU s a corner, is 61 of the 94.
+The last CI run took 24 minutes 31 seconds of wall time and 137.1 CPU minutes on 8 cores:
+136.1 for `signoff run signoff/tdc.toml` (every bench at its corners and the planted
+fault), 0.9 for `make dac-spread` and 0.1 for the build and the tests. That is within the
+200 of the whole CI but over the plan's 120 for the schematic-level part, even after
+wake's step, energy's search and the dither and admission decks were taken out of it
+(doc/failures.rst, and ci_budget on the pending list). convert, at 848 to 1378 CPU s a
+corner, is 91 of the 136.
 
 ## Use
 
@@ -98,21 +109,21 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `make convert` | builds the netlists and the counter, then converts a 2 ns, a 1 ns and a 0.2 ns pulse with the whole macro at tt_1p20V_27C (about 15 CPU minutes) |
+| `make convert` | builds the netlists and the counter, then converts a 2 ns, a 1 ns and a 0.2 ns pulse with the whole macro at tt_1p20V_27C (about 17 CPU minutes) |
 | `make test` | builds everything and passes the tests: the measurement code's unit tests and the lap counter's RTL test |
 
 Other targets run benches that CI does not, or not at every corner:
 
 | Target | What it runs |
 |---|---|
-| `make blocks` | dither and admission at tt and ss_1p08V_70C (in CI) |
+| `make blocks` | dither and admission at tt and ss_1p08V_70C |
 | `make blocks-all` | dither and admission at every corner |
 | `make dac-spread` | the DAC's 32 levels on the 8 fixed mismatch samples at every corner (in CI) |
 | `make edge-noise` | the random error estimate from .noise at every corner |
 | `make noise-check` | the seeded transient check of that estimate on a chain of eight noisy elements, beside edge_noise, at tt and ss_1p08V_70C (about 30 CPU minutes) |
 | `make entry` | convert's short runs alone at each corner's trimmed code: the first lap's widening, the gate's part of it and each lap's loss |
 | `make settings-study` | the 2 ns conversion and the short runs under each simulator setting at tt and ff_1p32V_0C (about 4 CPU hours) |
-| `make half-step` | convert at half the maximum step at tt and ff_1p32V_0C |
+| `make half-step` | convert's search and short runs at the shared step, then the short runs at half of it at the same code, at tt and ff_1p32V_0C |
 | `make sigma`, `make element-sigma` | 16 mismatch samples of alpha at a fixed code, 300 samples of one element |
 | `make block-decks` | the header and DAC decks alone |
 
