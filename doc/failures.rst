@@ -631,6 +631,11 @@ ss_1p08V_70C needs the element about 2.2 times its first size at a 22.5 ps landi
 measured 0.83 of the full estimate at ss_1p08V_70C, the rest being the node's kT/C at rest,
 which the transient cannot carry, so the figure is not lowered by it.
 
+Beside it, the last CI run gives the element now (schematic, each corner's trimmed code):
+energy 372.3 pJ at tt (macro 349.3, counter 23.0), ring_hold 2.3 ns at ff_1p32V_0C on a
+2.88 ns loop (3.0, 3.0, 3.0 and 2.6 ns at the other corners), loop delays of 3.93, 5.36,
+5.75, 2.88 and 3.19 ns, and T_off of 33, 51, 53, 11 and 9 ps.
+
 vbias moves during a conversion
 -------------------------------
 
