@@ -40,9 +40,6 @@ MACRO_PORTS = "VDD VSS pulse iref trim4 trim3 trim2 trim1 trim0 pd arm run dth3 
 PROBES = {"lap": "v(lap)", "busy": "v(busy)", "taken": "v(taken)",
           "loop": "v(xdut.loop)", "vbias": "v(xdut.vbias)", "vdd_sw": "v(vdd_sw)", "supply": "i(vsupply)"}
 
-# Codes that trimmed the schematic (convert in CI), for the short runs alone
-TRIMMED_CODES = {"tt_1p20V_27C": 19, "ss_1p08V_0C": 10, "ss_1p08V_70C": 10, "ff_1p32V_0C": 23, "ff_1p32V_70C": 23}
-
 # vbias at rest is read this long before the pulse enters.
 REST_BEFORE_NS = 0.3
 
@@ -332,15 +329,17 @@ class Trim:
         return lap_map.at_rest(measure.lap_slope(found.widths)[0], self.gain, fit_shift(found, SHORT_PULSE_NS))
 
 
+def gain_between(first, second):
+    """d ln(alpha) / d vbias from the short 2 ns runs of two codes: their alpha and vbias at rest."""
+    return lap_map.log_gain([measure.lap_slope(each.widths)[0] for each in (first, second)],
+                            [rest_level(each, SHORT_PULSE_NS) for each in (first, second)])
+
+
 def neighbour_gain(setup, code, found):
-    """d ln(alpha) / d vbias at a code from its short 2 ns run and one at the next code, for runs
-    without a search. Returns the gain and the neighbour's CPU seconds."""
-    other = code + 1 if code < 31 else code - 1
-    run = short_run(setup, other, "2ns")
-    neighbour = result(setup, run)
-    gain = lap_map.log_gain([measure.lap_slope(each.widths)[0] for each in (found, neighbour)],
-                            [rest_level(each, SHORT_PULSE_NS) for each in (found, neighbour)])
-    return gain, run.cpu_s
+    """The gain at a code from its short 2 ns run and one at the next code, for runs without a
+    search. Returns the gain and the neighbour's CPU seconds."""
+    run = short_run(setup, code + 1 if code < 31 else code - 1, "2ns")
+    return gain_between(found, result(setup, run)), run.cpu_s
 
 
 def search(setup):
@@ -364,9 +363,7 @@ def search(setup):
         # The search stopped at an end of the range; the gain needs a neighbour.
         alpha_ps(code + 1 if code < 31 else code - 1)
     nearest = sorted(tried, key=lambda known: (abs(known - code), known))[:2]
-    gain = lap_map.log_gain([measure.lap_slope(tried[known].widths)[0] for known in nearest],
-                            [rest_level(tried[known], SHORT_PULSE_NS) for known in nearest])
-    trim = Trim(code, tried, gain, cpu)
+    trim = Trim(code, tried, gain_between(*(tried[known] for known in nearest)), cpu)
     # Among the chosen code and its neighbours that were run, the one nearest the target at rest
     close = [known for known in tried if abs(known - code) <= 1]
     trim.code = min(close, key=lambda known: (abs(trim.alpha_at_rest(known) * 1e12 - measure.TARGET_ALPHA_PS), known))
@@ -421,12 +418,6 @@ def whole_runs(setup, code, alpha, delay, names=tuple(WIDTHS_NS)):
         if each.count != each.laps_seen:
             print(f"note: {name} counter read {each.count}, the lap output pulsed {each.laps_seen} times", file=sys.stderr)
     return runs, found
-
-
-def trimmed_code(corner):
-    if corner not in TRIMMED_CODES:
-        raise measure.MeasureError(f"no trimmed code for corner {corner!r}; give --code")
-    return TRIMMED_CODES[corner]
 
 
 def short_only(code):
@@ -484,10 +475,10 @@ def main():
     parser.add_argument("--half-step", action="store_true",
                         help="the model's short runs at the shared settings' step and at half of it, same code")
     parser.add_argument("--short-only", action="store_true", help="only the model's short runs, at --code")
-    parser.add_argument("--code", type=int, help="trim code of --short-only (default: the corner's trimmed code)")
+    parser.add_argument("--code", type=int, help="trim code of --short-only (default: the supply's trimmed code)")
     options = parser.parse_args()
     if options.short_only:
-        short_only(options.code if options.code is not None else trimmed_code(os.environ.get("SIGNOFF_CORNER", "")))
+        short_only(options.code if options.code is not None else start_code(float(os.environ["SIGNOFF_VDD"])))
         return
     setup = bench_setup("convert", options.jobs)
     if options.half_step:
