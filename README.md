@@ -37,7 +37,7 @@ with the trim target at 22.5 ps.
 
 Figures from the schematic (no layout is drawn yet). Unless a make target is named, they
 come from the last CI run (`.ci/run` on a fresh clone with an empty HOME, at the commit
-"Design failures, review and pending list: the entry's third attempt, ..."). "Spec" is the
+"convert: one helper for the gain between two codes' short runs, ..."). "Spec" is the
 specification's limit, "plan" a budget of the design plan. Every run that gives N or feeds
 the model uses the same simulator settings (trap, reltol 1e-4, 10 ps maximum step, in
 benches/ring_settings.spice), chosen by the settings study in doc/failures.rst.
@@ -70,7 +70,7 @@ benches/ring_settings.spice), chosen by the settings study in doc/failures.rst.
 | references' mean against level 4, LSB (dither, `make blocks-all`) | at most 0.05 (plan) | 0.003 | 0.002 | 0.003 | 0.011 | 0.002 |
 | admission cases failed of 4 (admission, `make blocks-all`) | | 0 | 0 | 0 | 0 | 0 |
 | random error estimate from .noise, LSB (`make edge-noise`) | at most 0.5 | 0.33 | 0.43 | 0.55 | 0.20 | 0.27 |
-| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 481 | 668 | 744 | 389 | 417 |
+| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 453 | 590 | 611 | 354 | 358 |
 
 | Figure | Spec | Result |
 |---|---|---|
@@ -95,13 +95,16 @@ from 2.6 ns at code 31, so 3.0 means that the widest width of the grid was held.
 planted fault (edge devices left at the symbol's default length) turns ring_hold into a
 miss, and `signoff run` reports it caught.
 
-The last CI run took 24 minutes 31 seconds of wall time and 137.1 CPU minutes on 8 cores:
-136.1 for `signoff run signoff/tdc.toml` (every bench at its corners and the planted
-fault), 0.9 for `make dac-spread` and 0.1 for the build and the tests. That is within the
-200 of the whole CI but over the plan's 120 for the schematic-level part, even after
-wake's step, energy's search and the dither and admission decks were taken out of it
+The last CI run took 21 minutes 16 seconds of wall time and 121.3 CPU minutes on 8 cores:
+120.4 for `signoff run signoff/tdc.toml` (every bench at its corners and the planted
+fault), 0.7 for `make dac-spread` and 0.1 for the build and the tests, with at most 8
+ngspice processes at once. The run before it, on the same benches with the same figures,
+took 137.1 (136.1, 0.9 and 0.1), with its 2 ns conversions at 481, 668, 744, 389 and 417
+CPU s; the machine moves these by more than 10%. Both are within the 200 of the whole CI
+but over the plan's 120 for the schematic-level part (121.1 and 137.0), even after wake's
+step, energy's search and the dither and admission decks were taken out of it
 (doc/failures.rst, and ci_budget on the pending list). convert, at 848 to 1378 CPU s a
-corner, is 91 of the 136.
+corner in the slower run, is 91 of its 136.
 
 ## Use
 
