@@ -754,7 +754,9 @@ The CI run after these cuts (fresh clone, empty HOME, 8 cores) still took 137.1 
 minutes: signoff run 136.1, make dac-spread 0.9. A second one after a code review that
 changed no simulation took 121.3 (signoff run 120.4, make dac-spread 0.7, 21 minutes of
 wall time, at most 8 ngspice processes at once) with every figure the same, so the
-schematic part was 121.1 and 137.0 in two runs of the same work. The same benches ran slower than in the
+schematic part was 121.1 and 137.0 in two runs of the same work. The longest single run, the 2 ns
+conversion at ss_1p08V_70C, took 611 and 744 CPU s in those runs (668 and 590 at
+ss_1p08V_0C), over the plan's 10 CPU minutes, and is listed as longest_run. The same benches ran slower than in the
 signoff run above: convert 91.0 minutes against 81.2 (the 2 ns conversion at
 ss_1p08V_70C 744 CPU s against 610, and 668 against 577 at ss_1p08V_0C), energy's 2 ns
 conversion 610 s against 493, so the machine moves these figures by 10 to 20% from run to
