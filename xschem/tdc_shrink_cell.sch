@@ -8,52 +8,32 @@ T {first inverter: leading edge, pull-down starved by vbias} 40 -330 0 0 0.3 0.3
 T {second inverter: same devices, tail gate on vdd} 520 -330 0 0 0.3 0.3 {}
 T {identical inverters, so N and P strength cancel between the two edges} 40 -290 0 0 0.2 0.2 {}
 T {L 0.22u on the edge devices sets the loop delay between its ff and ss bounds} 40 -265 0 0 0.2 0.2 {}
-T {edge devices as two fingers, each its own instance, so each draws its own mismatch} 40 -240 0 0 0.2 0.2 {}
-C {lv_pmos.sym} 100 -130 0 0 {name=M1 l=0.22u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.884p ad=0.494p ps=5.88u pd=2.98u}
+T {edge devices as two fingers (m=2, drawn as two devices): the kit's mismatch scales with 1/sqrt(m W L), so a pair draws the spread of two fingers} 40 -240 0 0 0.2 0.2 {}
+C {lv_pmos.sym} 100 -130 0 0 {name=M1 l=0.22u w=2.6u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X as=0.884p ad=0.494p ps=5.88u pd=2.98u}
 C {lab_pin.sym} 120 -160 0 1 {name=p6 lab=vdd}
 C {lab_pin.sym} 80 -130 0 0 {name=p7 lab=in}
 C {lab_pin.sym} 120 -100 0 1 {name=p8 lab=mid}
 C {lab_pin.sym} 120 -130 0 1 {name=p9 lab=vdd}
-C {lv_pmos.sym} 300 -130 0 0 {name=M2 l=0.22u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.884p ad=0.494p ps=5.88u pd=2.98u}
-C {lab_pin.sym} 320 -160 0 1 {name=p11 lab=vdd}
-C {lab_pin.sym} 280 -130 0 0 {name=p12 lab=in}
-C {lab_pin.sym} 320 -100 0 1 {name=p13 lab=mid}
-C {lab_pin.sym} 320 -130 0 1 {name=p14 lab=vdd}
-C {lv_nmos.sym} 100 0 0 0 {name=M3 l=0.22u w=1.625u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.5525p ad=0.30875p ps=3.93u pd=2.005u}
+C {lv_nmos.sym} 100 0 0 0 {name=M3 l=0.22u w=1.625u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X as=0.5525p ad=0.30875p ps=3.93u pd=2.005u}
 C {lab_pin.sym} 120 -30 0 1 {name=p16 lab=mid}
 C {lab_pin.sym} 80 0 0 0 {name=p17 lab=in}
 C {lab_pin.sym} 120 30 0 1 {name=p18 lab=tail_a}
 C {lab_pin.sym} 120 0 0 1 {name=p19 lab=vss}
-C {lv_nmos.sym} 300 0 0 0 {name=M4 l=0.22u w=1.625u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.5525p ad=0.30875p ps=3.93u pd=2.005u}
-C {lab_pin.sym} 320 -30 0 1 {name=p21 lab=mid}
-C {lab_pin.sym} 280 0 0 0 {name=p22 lab=in}
-C {lab_pin.sym} 320 30 0 1 {name=p23 lab=tail_a}
-C {lab_pin.sym} 320 0 0 1 {name=p24 lab=vss}
 C {lv_nmos.sym} 100 130 0 0 {name=M5 l=0.13u w=52u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=11.83p ad=9.88p ps=68.64u pd=55.04u}
 C {lab_pin.sym} 120 100 0 1 {name=p26 lab=tail_a}
 C {lab_pin.sym} 80 130 0 0 {name=p27 lab=vbias}
 C {lab_pin.sym} 120 160 0 1 {name=p28 lab=vss}
 C {lab_pin.sym} 120 130 0 1 {name=p29 lab=vss}
-C {lv_pmos.sym} 580 -130 0 0 {name=M7 l=0.22u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.884p ad=0.494p ps=5.88u pd=2.98u}
+C {lv_pmos.sym} 580 -130 0 0 {name=M7 l=0.22u w=2.6u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X as=0.884p ad=0.494p ps=5.88u pd=2.98u}
 C {lab_pin.sym} 600 -160 0 1 {name=p31 lab=vdd}
 C {lab_pin.sym} 560 -130 0 0 {name=p32 lab=mid}
 C {lab_pin.sym} 600 -100 0 1 {name=p33 lab=out}
 C {lab_pin.sym} 600 -130 0 1 {name=p34 lab=vdd}
-C {lv_pmos.sym} 780 -130 0 0 {name=M8 l=0.22u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.884p ad=0.494p ps=5.88u pd=2.98u}
-C {lab_pin.sym} 800 -160 0 1 {name=p36 lab=vdd}
-C {lab_pin.sym} 760 -130 0 0 {name=p37 lab=mid}
-C {lab_pin.sym} 800 -100 0 1 {name=p38 lab=out}
-C {lab_pin.sym} 800 -130 0 1 {name=p39 lab=vdd}
-C {lv_nmos.sym} 580 0 0 0 {name=M9 l=0.22u w=1.625u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.5525p ad=0.30875p ps=3.93u pd=2.005u}
+C {lv_nmos.sym} 580 0 0 0 {name=M9 l=0.22u w=1.625u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X as=0.5525p ad=0.30875p ps=3.93u pd=2.005u}
 C {lab_pin.sym} 600 -30 0 1 {name=p41 lab=out}
 C {lab_pin.sym} 560 0 0 0 {name=p42 lab=mid}
 C {lab_pin.sym} 600 30 0 1 {name=p43 lab=tail_b}
 C {lab_pin.sym} 600 0 0 1 {name=p44 lab=vss}
-C {lv_nmos.sym} 780 0 0 0 {name=M10 l=0.22u w=1.625u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.5525p ad=0.30875p ps=3.93u pd=2.005u}
-C {lab_pin.sym} 800 -30 0 1 {name=p46 lab=out}
-C {lab_pin.sym} 760 0 0 0 {name=p47 lab=mid}
-C {lab_pin.sym} 800 30 0 1 {name=p48 lab=tail_b}
-C {lab_pin.sym} 800 0 0 1 {name=p49 lab=vss}
 C {lv_nmos.sym} 580 130 0 0 {name=M11 l=0.13u w=28.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=9.724p ad=5.434p ps=37.46u pd=30.12u}
 C {lab_pin.sym} 600 100 0 1 {name=p51 lab=tail_b}
 C {lab_pin.sym} 560 130 0 0 {name=p52 lab=vdd}
