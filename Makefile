@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/netlist/%.spice,$(SCHEMATICS))
 CORNER ?= tt_1p20V_27C
 
-.PHONY: all setup netlist convert signoff test sigma blocks blocks-all edge-noise noise-check dac-spread settings-study block-decks half-step element-sigma entry
+.PHONY: all setup netlist convert signoff test sigma blocks blocks-all edge-noise noise-check dac-spread settings-study block-decks half-step element-sigma entry speed-probe
 all: setup netlist cosim cells
 
 include mk/logic.mk
@@ -92,6 +92,12 @@ entry: all
 # corner with the fastest edges
 settings-study: all
 	signoff sim signoff/tdc.toml settings_study --corner tt_1p20V_27C,ff_1p32V_0C -j 2 --out $(BUILD)/signoff/settings_study
+
+# A fixed transient of eight elements whose CPU seconds show the machine's speed; .ci/run
+# runs it before and after the sign-off (PROBE names the run's folder)
+PROBE ?= probe
+speed-probe: all
+	signoff sim signoff/tdc.toml speed_probe --corner tt_1p20V_27C --out $(BUILD)/signoff/speed_$(PROBE)
 
 # The header and DAC alone at every corner, outside CI; wake and sleep judge the macro
 BLOCK_DECKS := header_droop header_leak header_wake dac_spread dac_wake dac_noise
