@@ -222,11 +222,15 @@ plan by a second reader yet.
        admission at tt and the slowest corner in CI (all five in ``make blocks-all``), and
        the edge noise deck outside CI.
      - CI's log prints the CPU minutes of each part. With the scaled element, the new DAC
-       and the fault, the last two CI runs took 137.1 and 121.3 in all (signoff run 136.1
-       and 120.4, make dac-spread 0.9 and 0.7) on the same work, 24.5 and 21.3 minutes of
-       wall time on 8 cores, after wake's step went to 1 ns, energy lost its trim search
-       and dither and admission left CI. The schematic part is over its 120 in both
-       (listed as ci_budget).
+       and the fault, two CI runs took 137.1 and 121.3 in all on the same work, after
+       wake's step went to 1 ns, energy lost its trim search and dither and admission left
+       CI. Each pair of the element's edge fingers then became one instance with m=2 (434
+       instead of 562 transistors a ring run, 27% less CPU for the same run side by side),
+       and CI runs a speed probe before and after the sign-off. The last CI run took 114.0
+       CPU minutes, the schematic part 113.4 of its 120, in 18.9 minutes of wall time on 8
+       cores (probe 19.0 and 13.3 CPU s); the run before it took 140.8 in an hour when the
+       machine ran the same short run half as long again (design failures, where the
+       ring's CPU goes).
    * - R27
      - convert's model took T_off from the whole-macro 0.2 ns count and predicted the 2 ns
        count from it, so model_agreement judged a fit, not a model.

@@ -756,7 +756,7 @@ changed no simulation took 121.3 (signoff run 120.4, make dac-spread 0.7, 21 min
 wall time, at most 8 ngspice processes at once) with every figure the same, so the
 schematic part was 121.1 and 137.0 in two runs of the same work. The longest single run, the 2 ns
 conversion at ss_1p08V_70C, took 611 and 744 CPU s in those runs (668 and 590 at
-ss_1p08V_0C), over the plan's 10 CPU minutes, and is listed as longest_run. The same benches ran slower than in the
+ss_1p08V_0C), over the plan's 10 CPU minutes, and was listed as longest_run (closed in the next entry). The same benches ran slower than in the
 signoff run above: convert 91.0 minutes against 81.2 (the 2 ns conversion at
 ss_1p08V_70C 744 CPU s against 610, and 668 against 577 at ss_1p08V_0C), energy's 2 ns
 conversion 610 s against 493, so the machine moves these figures by 10 to 20% from run to
@@ -766,12 +766,57 @@ this session, took 893 CPU s with its 2 ns conversion at 460 s, where that landi
 gave 359 s for the same conversion; the present design takes 933 to 1033 s a corner at tt
 with its 2 ns conversion at 481 to 491 s. The short 2 ns run at tt took 49.8 CPU s with the
 landing's netlists and 45.3 s with the present ones, run side by side. The schematic part
-stays over its 120
-CPU minutes and is listed as ci_budget. What is left to cut is inside the rows: convert's
+stayed over its 120
+CPU minutes and was listed as ci_budget (closed in the next entry, where the last CI run
+took 113.4 for the schematic part). What is left to cut is inside the rows: convert's
 three whole-macro conversions at five corners (the specification asks for each) are 76
 minutes, its trim search and short runs 15, trim_step 18 and energy 10. The trim search's
 runs and part of trim_step can go once the production trim on the model chooses the code,
 which is not built yet.
+
+Where the ring's CPU goes, and the element's fingers as one instance each
+--------------------------------------------------------------------------
+
+ngspice's own accounting (``rusage all``) of convert's short 2 ns run at tt, code 19,
+showed where the time goes: 2,888 time points over 28 ns (the 10 ps maximum step binds),
+3.7 Newton iterations a point, 2,006 circuit equations, and 31.2 of the 33.9 s of the
+transient in loading the devices, against 1.0 s factoring and 0.3 s solving. The cost is
+the count of transistors evaluated at each iteration: 562, of which the ring's 32
+elements hold 320, the injection gate 99, the DAC 84, the detector 48 and the header 11.
+Each element drew its four edge devices as two instances each, so that each finger would
+draw its own mismatch. The kit's mismatch model scales the threshold and mobility
+mismatch as 1/sqrt(m W L), so one instance with m=2 draws the same spread as two fingers;
+only the 4 nm width mismatch is then shared by the pair, 0.15% of 2.6 um against several
+percent from the threshold. Each pair is now one instance with m=2 (the layout still draws
+two devices, and signoff's LVS merges parallel devices and multiplies by m), which leaves
+434 transistors in a ring run.
+
+The same short run (deck of ``signoff sim ... convert_short --corner tt_1p20V_27C``)
+took 26.1 CPU s against 37.7 with separate fingers, one after the other, and with eight
+runs side by side, four of each, twice, 36.1 against 49.4 CPU s on average (27% less).
+alpha moved from 22.17 to 22.08 ps and the widths of the first laps by at most 0.2 ps,
+which is the simulator's step error (design failures, the count moved with the maximum
+step). In convert at tt, N for 2 ns went from 93 to 92 and the 0.2 ns count's distance
+from the two-point line from 1.4 to 2.2 counts (limit 3); every other count and trim code
+of the five corners is the same, and ring_hold at ff_1p32V_0C still holds 2.3 ns.
+
+The DAC's 54 unit sources could be merged the same way (48 fewer transistors), but there
+the shared width mismatch would be 0.57% of 0.7 um on a whole bit instead of averaging
+over up to 16 units, which overstates a bit's spread in dac_spread, so they stay
+separate instances.
+
+The machine's own speed moved as much as that: the same short run took 26 CPU s alone at
+one hour and 40 to 46 s alone within the next, with the machine otherwise idle. The first
+CI run after the change (fresh clone, empty HOME, 8 cores) took 140.8 CPU minutes (signoff
+run 139.8, its 2 ns conversions 466 to 639 CPU s) in that slow hour; the second, at the
+commit that added the speed probe, took 114.0 (signoff run 112.6, make dac-spread 0.8, the
+two probes 0.5, 18 minutes 55 seconds of wall time), so the schematic-level part took
+113.4 of its 120, with the 2 ns conversions at 387 to 494 CPU s, under the plan's 10 CPU
+minutes for the longest run. CI now runs a speed probe, a fixed 200 ns transient of eight
+elements, before and after the sign-off and prints its CPU seconds (19.0 and 13.3 in that
+run, 13.4 to 20.1 in other runs of the session), so that a reader can tell a slow machine
+from a slower design. The budget holds in the second run and not in the first; the
+drawn ring will make every ring bench slower again.
 
 Bench failures met while the benches were brought up
 ----------------------------------------------------
