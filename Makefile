@@ -94,10 +94,9 @@ settings-study: all
 	signoff sim signoff/tdc.toml settings_study --corner tt_1p20V_27C,ff_1p32V_0C -j 2 --out $(BUILD)/signoff/settings_study
 
 # A fixed transient of eight elements whose CPU seconds show the machine's speed; .ci/run
-# runs it before and after the sign-off (PROBE names the run's folder)
-PROBE ?= probe
+# runs it before and after the sign-off
 speed-probe: all
-	signoff sim signoff/tdc.toml speed_probe --corner tt_1p20V_27C --out $(BUILD)/signoff/speed_$(PROBE)
+	signoff sim signoff/tdc.toml speed_probe --corner tt_1p20V_27C --out $(BUILD)/signoff/speed_probe
 
 # The header and DAC alone at every corner, outside CI; wake and sleep judge the macro
 BLOCK_DECKS := header_droop header_leak header_wake dac_spread dac_wake dac_noise

@@ -229,7 +229,7 @@ plan by a second reader yet.
        and CI runs a speed probe before and after the sign-off. The last CI run took 114.0
        CPU minutes, the schematic part 113.4 of its 120, in 18.9 minutes of wall time on 8
        cores (probe 19.0 and 13.3 CPU s); the run before it took 140.8 in an hour when the
-       machine ran the same short run half as long again (design failures, where the
+       machine ran the same short run in 40 to 46 CPU s instead of 26 (design failures, where the
        ring's CPU goes).
    * - R27
      - convert's model took T_off from the whole-macro 0.2 ns count and predicted the 2 ns
