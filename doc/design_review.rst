@@ -226,9 +226,10 @@ plan by a second reader yet.
        wake's step went to 1 ns, energy lost its trim search and dither and admission left
        CI. Each pair of the element's edge fingers then became one instance with m=2 (434
        instead of 562 transistors a ring run, 27% less CPU for the same run side by side),
-       and CI runs a speed probe before and after the sign-off. The last CI run took 114.0
-       CPU minutes, the schematic part 113.4 of its 120, in 18.9 minutes of wall time on 8
-       cores (probe 19.0 and 13.3 CPU s); the run before it took 140.8 in an hour when the
+       and CI runs a speed probe before and after the sign-off. The last two CI runs took
+       104.9 and 114.0 CPU minutes, the schematic part 104.4 and 113.4 of its 120, in 17.7
+       and 18.9 minutes of wall time on 8 cores (probe 12.0 and 13.0, 19.0 and 13.3 CPU
+       s); the first run after the change took 140.8 in an hour when the
        machine ran the same short run in 40 to 46 CPU s instead of 26 (design failures, where the
        ring's CPU goes).
    * - R27

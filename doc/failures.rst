@@ -815,8 +815,12 @@ two probes 0.5, 18 minutes 55 seconds of wall time), so the schematic-level part
 minutes for the longest run. CI now runs a speed probe, a fixed 200 ns transient of eight
 elements, before and after the sign-off and prints its CPU seconds (19.0 and 13.3 in that
 run, 13.4 to 20.1 in other runs of the session), so that a reader can tell a slow machine
-from a slower design. The budget holds in the second run and not in the first; the
-drawn ring will make every ring bench slower again.
+from a slower design. A third run, after the probe's script was simplified, took 104.9
+(signoff run 103.8, make dac-spread 0.6, the probes 0.4, 17 minutes 42 seconds of wall
+time, at most 8 ngspice processes at once on 8 cores), the schematic part 104.4, with the
+probe at 12.0 and 13.0 CPU s and the 2 ns conversions at 353 to 515 CPU s; every figure
+was the same as in the second. The budget holds in the second and third runs and not in
+the first; the drawn ring will make every ring bench slower again.
 
 Bench failures met while the benches were brought up
 ----------------------------------------------------

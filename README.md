@@ -37,7 +37,7 @@ with the trim target at 22.5 ps.
 
 Figures from the schematic (no layout is drawn yet). Unless a make target is named, they
 come from the last CI run (`.ci/run` on a fresh clone with an empty HOME, at the commit
-"CI: a speed probe before and after the sign-off, ..."). "Spec" is the
+"CI's speed probe reads its CPU from the part's own start, ..."). "Spec" is the
 specification's limit, "plan" a budget of the design plan. Every run that gives N or feeds
 the model uses the same simulator settings (trap, reltol 1e-4, 10 ps maximum step, in
 benches/ring_settings.spice), chosen by the settings study in doc/failures.rst.
@@ -70,7 +70,7 @@ benches/ring_settings.spice), chosen by the settings study in doc/failures.rst.
 | references' mean against level 4, LSB (dither, `make blocks-all`) | at most 0.05 (plan) | 0.003 | 0.002 | 0.003 | 0.011 | 0.002 |
 | admission cases failed of 4 (admission, `make blocks-all`) | | 0 | 0 | 0 | 0 | 0 |
 | random error estimate from .noise, LSB (`make edge-noise`) | at most 0.5 | 0.33 | 0.43 | 0.55 | 0.20 | 0.27 |
-| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 433 | 494 | 479 | 431 | 387 |
+| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 365 | 488 | 515 | 413 | 353 |
 
 | Figure | Spec | Result |
 |---|---|---|
@@ -103,17 +103,18 @@ N for 2 ns at tt went from 93 to 92 (alpha 22.20 to 22.11 ps at rest), which mov
 0.2 ns count's distance from the two-point line at tt from 1.4 to 2.2 counts; every other
 count is the same.
 
-The last CI run took 18 minutes 55 seconds of wall time and 114.0 CPU minutes on 8 cores:
-112.6 for `signoff run signoff/tdc.toml` (every bench at its corners and the planted
-fault), 0.8 for `make dac-spread`, 0.5 for the two speed probes and 0.1 for the build and
-the tests, so the schematic-level part took 113.4 of its 120. CI runs a speed probe (a
-fixed 200 ns transient of eight elements) before and after the sign-off and prints its CPU
-seconds, because the machine's speed moves from hour to hour: the same short run of the
-macro took 26 CPU s alone at one hour and 40 to 46 s alone within the next hour. The probe
-took 19.0 and 13.3 CPU s in that run (13.4 to 20.1 s in other runs of this session). The run
-before it, on the same design without the probe, took 140.8 CPU minutes (signoff run
+The last CI run took 17 minutes 42 seconds of wall time and 104.9 CPU minutes on 8 cores,
+with at most 8 ngspice processes at once: 103.8 for `signoff run signoff/tdc.toml` (every
+bench at its corners and the planted fault), 0.6 for `make dac-spread`, 0.4 for the two
+speed probes and 0.1 for the build and the tests, so the schematic-level part took 104.4
+of its 120. CI runs a speed probe (a fixed 200 ns transient of eight elements) before and
+after the sign-off and prints its CPU seconds, because the machine's speed moves from hour
+to hour: the same short run of the macro took 26 CPU s alone at one hour and 40 to 46 s
+alone within the next. The probe took 12.0 and 13.0 CPU s in that run. The run before it,
+with the same figures, took 114.0 (schematic part 113.4, probe 19.0 and 13.3 CPU s). The first
+run on the same design, without the probe, took 140.8 CPU minutes (signoff run
 139.8) at an hour when the machine ran the same short run in 40 to 46 s, with its 2 ns
-conversions at 513 to 639 CPU s. Each pair of the element's edge fingers as one instance
+conversions at 466 to 639 CPU s. Each pair of the element's edge fingers as one instance
 with m=2 took 434 instead of 562 transistors into every ring run, and the same short run
 of the macro 27% less CPU than with separate fingers, eight of each run side by side (36.1
 against 49.4 CPU s on average).
