@@ -33,4 +33,9 @@ xstage29 stage28 vbias stage29 vdd vss tdc_shrink_cell
 xstage30 stage29 vbias stage30 vdd vss tdc_shrink_cell
 xstage31 stage30 vbias stage31 vdd vss tdc_shrink_cell
 xstage32 stage31 vbias loop vdd vss tdc_shrink_cell
+* dummies at the row ends of the drawn array: input on vss, output open
+xdummy1 vss vbias dummy1 vdd vss tdc_shrink_cell
+xdummy2 vss vbias dummy2 vdd vss tdc_shrink_cell
+xdummy3 vss vbias dummy3 vdd vss tdc_shrink_cell
+xdummy4 vss vbias dummy4 vdd vss tdc_shrink_cell
 .ends tdc_ring

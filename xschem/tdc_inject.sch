@@ -79,9 +79,6 @@ C {lab_pin.sym} 620 210 0 1 {name=l72 lab=stack_admit}
 C {lab_pin.sym} 580 240 0 0 {name=l73 lab=enable}
 C {lab_pin.sym} 620 270 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 620 240 0 1 {name=l75 lab=vss}
-C {capa.sym} 860 140 0 0 {name=C3 m=1 value=3f}
-C {lab_pin.sym} 860 110 0 0 {name=l76 lab=admit_b}
-C {lab_pin.sym} 860 170 0 0 {name=l77 lab=vss}
 C {lv_pmos.sym} 100 340 0 0 {name=M1 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 120 310 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 80 340 0 0 {name=l37 lab=loop}
@@ -122,13 +119,6 @@ C {lab_pin.sym} 520 510 0 1 {name=l64 lab=stack_out}
 C {lab_pin.sym} 480 540 0 0 {name=l65 lab=admit_final_b}
 C {lab_pin.sym} 520 570 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 520 540 0 1 {name=l67 lab=vss}
-T {wire load estimate, 30 um} 760 430 0 0 0.2 0.2 {}
-C {capa.sym} 760 500 0 0 {name=C1 m=1 value=3f}
-C {lab_pin.sym} 760 470 0 0 {name=l68 lab=loop_b}
-C {lab_pin.sym} 760 530 0 0 {name=l69 lab=vss}
-C {capa.sym} 860 500 0 0 {name=C2 m=1 value=3f}
-C {lab_pin.sym} 860 470 0 0 {name=l70 lab=out}
-C {lab_pin.sym} 860 530 0 0 {name=l71 lab=vss}
 C {ipin.sym} -200 -500 0 0 {name=p1 lab=pulse}
 C {ipin.sym} -200 -470 0 0 {name=p2 lab=arm}
 C {ipin.sym} -200 -440 0 0 {name=p3 lab=run}
@@ -147,12 +137,6 @@ C {lab_pin.sym} 1120 390 0 1 {name=ls5 lab=stretch_drive}
 C {lab_pin.sym} 1080 420 0 0 {name=ls6 lab=admit_b}
 C {lab_pin.sym} 1120 450 0 1 {name=ls7 lab=vss}
 C {lab_pin.sym} 1120 420 0 1 {name=ls8 lab=vss}
-C {capa.sym} 1500 360 0 0 {name=C4 m=1 value=1f}
-C {lab_pin.sym} 1500 330 0 0 {name=ls17 lab=admit_late}
-C {lab_pin.sym} 1500 390 0 0 {name=ls18 lab=vss}
-C {capa.sym} 1580 360 0 0 {name=C5 m=1 value=1f}
-C {lab_pin.sym} 1580 330 0 0 {name=ls19 lab=admit_late_b}
-C {lab_pin.sym} 1580 390 0 0 {name=ls20 lab=vss}
 T {admission stretch: a fast stage on vdd, then a slow trailing edge through the weak MS4, widen the admitted pulse} 1060 150 0 0 0.25 0.25 {}
 T {so that a 0.2 ns input still starts well above the width at which the ring drops a pulse} 1060 175 0 0 0.25 0.25 {}
 T {MS4 runs from vdd_stretch, which stays put while vdd droops as the pulse enters, so the stretch grows far less} 1060 200 0 0 0.25 0.25 {}
@@ -177,7 +161,6 @@ C {lab_pin.sym} 1280 600 0 0 {name=ls30 lab=vss}
 C {lab_pin.sym} 1320 630 0 1 {name=ls31 lab=vdd_stretch}
 C {lab_pin.sym} 1320 600 0 1 {name=ls32 lab=vdd_stretch}
 T {PMOS capacitor, 160 um2: a tenth of the NMOS gate leakage} 1340 600 0 0 0.2 0.2 {}
-T {wire load estimate, 10 um} 1480 300 0 0 0.2 0.2 {}
 C {lv_pmos.sym} 1340 300 0 0 {name=MS4 l=0.62u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1360 270 0 1 {name=lMS4a lab=vdd_stretch}
 C {lab_pin.sym} 1320 300 0 0 {name=lMS4g lab=admit_late}

@@ -43,13 +43,6 @@ T {P 5.2u, N 3.25u, scaled 1.3 times: more node charge for less edge noise, with
 T {tail 52u/0.13u: starved part about 20 to 65 ps a lap for vbias 0.88 to 0.70 V at tt} 40 200 0 0 0.2 0.2 {}
 T {short tail: its own mismatch lands on a 1 to 2 ps starved part only} 40 225 0 0 0.2 0.2 {}
 T {tail 28.6u against 52u: built-in stretch near -15 ps a lap with vbias at vdd at tt} 520 200 0 0 0.2 0.2 {}
-C {capa.sym} 1100 0 0 0 {name=C1 m=1 value=3.4f}
-C {lab_pin.sym} 1100 -30 0 0 {name=p60 lab=mid}
-C {lab_pin.sym} 1100 30 0 0 {name=p61 lab=vss}
-C {capa.sym} 1200 0 0 0 {name=C2 m=1 value=3.4f}
-C {lab_pin.sym} 1200 -30 0 0 {name=p63 lab=out}
-C {lab_pin.sym} 1200 30 0 0 {name=p64 lab=vss}
-T {wire load estimate, 34 um of Metal1/Metal2 each} 1060 -60 0 0 0.2 0.2 {}
 C {ipin.sym} -100 -200 0 0 {name=pin0 lab=in}
 C {ipin.sym} -100 -170 0 0 {name=pin1 lab=vbias}
 C {opin.sym} -100 -140 0 0 {name=pin2 lab=out}
