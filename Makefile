@@ -9,8 +9,8 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/netlist/%.spice,$(SCHEMATICS))
 CORNER ?= tt_1p20V_27C
 
-.PHONY: all setup netlist convert signoff test sigma blocks blocks-all edge-noise noise-check dac-spread settings-study block-decks half-step element-sigma entry speed-probe
-all: setup netlist cosim cells
+.PHONY: all setup netlist layout convert signoff test sigma blocks blocks-all edge-noise noise-check dac-spread settings-study block-decks half-step element-sigma entry speed-probe
+all: setup netlist cosim cells layout
 
 include mk/logic.mk
 
@@ -22,6 +22,27 @@ $(BUILD)/setup.stamp: requirements.txt
 	touch $@
 
 netlist: $(NETLISTS)
+
+# The drawn ring: Magic draws it, signoff extracts it, and the fingers are merged for ngspice
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+RING_GDS := $(BUILD)/gds/tdc_ring.gds
+RING_EXTRACTED := $(BUILD)/extracted/tdc_ring_merged.spice
+layout: $(RING_GDS) $(RING_EXTRACTED) doc/tdc_ring_layout.png
+
+$(RING_GDS): layout/tdc_ring.tcl layout/tdc_shrink_cell.tcl layout/tdc_inject.tcl layout/extblock.py
+	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout $(@D)
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/tdc_ring.tcl) < /dev/null > magic.log 2>&1
+	@test -s $(BUILD)/layout/tdc_ring.gds || { tail -20 $(BUILD)/layout/magic.log; echo "Magic wrote no tdc_ring.gds"; exit 1; }
+	$(PYTHON) layout/extblock.py $(BUILD)/layout/tdc_ring.gds
+	mv $(BUILD)/layout/tdc_ring.gds $@
+
+$(RING_EXTRACTED): $(RING_GDS) spice/tdc_ring.spice $(BUILD)/netlist/tdc_shrink_cell.spice $(BUILD)/netlist/tdc_inject.spice tools/merge_fingers.py
+	signoff extract signoff/tdc_ring.toml -D extracted= tdc_ring
+	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/tdc_ring.spice $@
+
+doc/tdc_ring_layout.png: $(RING_GDS) layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $@
 
 # xschem wants its own folder in HOME, and undo in memory when several run at once
 $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc

@@ -166,7 +166,7 @@ def counter_model(setup):
 def write_deck(setup, run):
     run.folder = setup.folder / run.label
     run.folder.mkdir(parents=True, exist_ok=True)
-    levels = ["spice/tdc_ring.spice", "spice/tdc_macro.spice"]
+    levels = ["spice/tdc_macro.spice"]
     # KLU halves the run time of the ring; the noise decks keep the default solver.
     lines = [f"convert {run.label}, code {run.code}, {run.width_ns:g} ns pulse", f".include {setup.header}", ".option klu",
              f".include {SETTINGS}", *([f".option {setup.options}"] if setup.options else []),

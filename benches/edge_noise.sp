@@ -9,6 +9,8 @@ edge noise: random width error of the ring from .noise, at the trimmed code
 * own budget and deck (dac_noise), stays out.
 .include spice/tdc_ring.spice
 .include spice/tdc_macro.spice
+* the chain's elements are the schematic, without the wire that the drawn ring gives them
+.include build/netlist/tdc_shrink_cell.spice
 
 * Trimmed code of each supply from the convert bench, as in the wake deck
 .param code={vdd < 1.14 ? 10 : (vdd > 1.26 ? 23 : 19)} level=4

@@ -3,6 +3,8 @@ element sigma: width lost in one shrink element at the trimmed code, for mismatc
 * width at its input minus the width at its output in the same run, so the mismatch of
 * its neighbours moves only the width that reaches it. vbias is common to every element
 * of the ring, so its part of the spread adds up linearly there, not in power.
+* The element is its schematic, without the wire that the drawn ring gives it.
+.include build/netlist/tdc_shrink_cell.spice
 
 vsupply vdd 0 {vdd}
 

@@ -26,6 +26,8 @@ def held(time, loop, level, width):
 
 
 def main():
+    # The macro's deck probes the ring inside it; the ring's own deck has the loop at its top.
+    probe = sys.argv[1] if len(sys.argv) > 1 else "v(xdut.loop)"
     folder = Path(os.environ["SIGNOFF_DIR"])
     level = float(os.environ["SIGNOFF_VDD"]) / 2
 
@@ -38,8 +40,8 @@ def main():
         found = re.fullmatch(r"hold_(\d+\.\d)\.txt", path.name)
         if not found or float(found[1]) not in GRID_NS:
             raise measure.MeasureError(f"{path.name}: not a width of the grid {GRID_NS} ns")
-        waves = measure.read_wrdata(path, ["v(xdut.loop)"])
-        results[float(found[1])] = bool(held(waves["time"], waves["v(xdut.loop)"], level, float(found[1]) * 1e-9))
+        waves = measure.read_wrdata(path, [probe])
+        results[float(found[1])] = bool(held(waves["time"], waves[probe], level, float(found[1]) * 1e-9))
     if OVERRANGE_NS not in results:
         raise measure.MeasureError(f"the over-range width {OVERRANGE_NS} ns was not run")
 

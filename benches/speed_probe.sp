@@ -3,6 +3,7 @@ speed probe: a fixed transient of eight shrink elements, whose CPU seconds show 
 * machine's speed at the time: the same ngspice run has taken from 26 to 46 CPU s on the
 * same 8-core machine within one hour. No row reads it, and it judges nothing of the design.
 .include benches/ring_settings.spice
+.include build/netlist/tdc_shrink_cell.spice
 .option klu
 
 vsupply vdd 0 {vdd}

@@ -29,7 +29,7 @@ set ::vbias_rail {0.0 0.45}
 set ::vss_rail {2.0 3.2}
 set ::signal_track {10.4 10.7}
 set ::vdd_strap {13.8 15.0}
-set ::edge_length 0.22
+set ::edge_length 0.25
 
 proc shrink_element {cell {dummy 0}} {
     load $cell -force

@@ -5,9 +5,7 @@ xdac iref trim4 trim3 trim2 trim1 trim0 vbias vdd_bias VSS tdc_bias_dac
 xring pulse arm run dth3 dth2 dth1 dth0 vbias loop taken vdd_sw_ring VSS tdc_ring
 xdetect loop_tap lap busy vdd_sw VSS tdc_lap_detect
 
-* Wire load estimates
-* vbias runs the length of the ring array, about 250 um of Metal2
-cvbias_wire vbias VSS 25f
+* Wire load estimates outside the drawn ring
 * loop tap from the end of the ring to the detector, about 40 um
 rloop_wire loop loop_tap 4
 cloop_wire loop_tap VSS 4f
