@@ -175,9 +175,9 @@ proc inject::draw {} {
     # PMOS band on vdd
     # The PMOS implant reaches 0.3 um past the gate; the band keeps it clear of the row's n-taps (pSD.e).
     foreach {name w l cx} {
-        XM9 3 0.2 0.9      XM10 3 0.2 2.2    XMS1 4 0.13 3.5   XMS5 1 0.13 4.8
-        XM1 3 0.2 6.1      XM2 3 0.2 7.4     XM5 3 0.2 8.7     XM6 3 0.2 10.0
-        XMF1 2 0.13 11.3   XMF2 0.5 0.13 12.6 XMA2 2 0.13 13.9  XMB2 1.5 0.13 17.1
+        XM9 3 0.2 0.9      XM10 3 0.2 2.2    XMS5 1 0.13 3.5   XMS1 4 0.13 4.8
+        XMA2 2 0.13 6.1    XM1 3 0.2 7.4     XM2 3 0.2 8.7     XM5 3 0.2 10.0
+        XM6 3 0.2 11.3     XMF1 2 0.13 12.6  XMF2 0.5 0.13 13.9 XMB2 1.5 0.13 17.1
     } {
         mos $name sg13_lv_pmos $cx [expr {4.75 + $w / 2.0}] $w $l
         to_rail $name 4.1
@@ -190,21 +190,24 @@ proc inject::draw {} {
     # NMOS band on vss
     foreach {name w l cx} {
         XM11 4 0.2 0.9     XM12 4 0.2 2.2    XMS2 2 0.13 3.5   XMS3 1 0.13 4.8
-        XM3 4 0.2 6.1      XM4 4 0.2 7.4     XM7 4 0.2 8.7     XM8 4 0.2 10.0
-        XMF3 2 0.13 11.3   XMF4 2 0.13 12.6  XMA1 1 0.13 13.9  XMD3 4 0.13 15.2
+        XMA1 1 0.13 6.1    XM3 4 0.2 7.4     XM4 4 0.2 8.7     XM7 4 0.2 10.0
+        XM8 4 0.2 11.3     XMF3 2 0.13 12.6  XMF4 2 0.13 13.9  XMD3 4 0.13 15.2
         XMB1 0.5 0.13 16.5
     } {
         mos $name sg13_lv_nmos $cx [expr {10.05 + $w / 2.0}] $w $l
     }
-    foreach name {XM12 XMS2 XMS3 XM4 XM8 XMF4 XMA1 XMD3 XMB1} {
+    foreach name {XM12 XMS2 XM4 XM8 XMF4 XMA1 XMD3 XMB1} {
         to_rail $name 9.7
     }
 
+    # XMS3 source on its left strip
+    rect metal1 4.415 9.7 4.675 10.25
+
     # Series stacks joined under the gates
     rect metal1 1.06 10.12 2.04 10.32
-    rect metal1 6.26 10.12 7.24 10.32
-    rect metal1 8.86 10.12 9.84 10.32
-    rect metal1 11.425 10.12 12.475 10.32
+    rect metal1 7.56 10.12 8.54 10.32
+    rect metal1 10.16 10.12 11.14 10.32
+    rect metal1 12.725 10.12 13.775 10.32
 
     rect psubdiff 0.4 9.4 35.5 9.7
     rect psubdiffcont 0.5 9.47 35.4 9.63
@@ -232,22 +235,24 @@ proc inject::draw {} {
         set device($name.tap) [list $tap [expr {$capy - 0.135}]]
     }
 
-    # Stretch capacitor and its well on vdd_stretch
-    mos XMS6 sg13_lv_pmos 10.28 20.6 10 2 8
-    mos XMS4 sg13_lv_pmos 21.0 16.1 1 0.62
-    to_rail XMS4 14.9
+    # Stretch inverter and capacitor in the well on vdd_stretch
+    # XMS4 sits at the well's left end, over XMS3, so the stretch nets stay a few microns long.
+    # Its source is the left strip, so the drain faces the admit_late_b riser.
+    mos XMS4 sg13_lv_pmos 5.2 16.1 1 0.62
+    rect metal1 4.57 14.9 4.83 15.8
+    mos XMS6 sg13_lv_pmos 15.88 20.6 10 2 8
     for {set i 0} {$i < 9} {incr i} {
-        set x [expr {0.76 + $i * 2.38}]
+        set x [expr {6.36 + $i * 2.38}]
         rect metal1 [expr {$x - 0.13}] 14.9 [expr {$x + 0.13}] 15.7
     }
-    rect nwell 0.2 14.45 22.0 26.0
-    rect nsubdiff 0.5 14.75 21.7 15.05
-    rect nsubdiffcont 0.6 14.82 21.6 14.98
-    rect metal1 0.5 14.68 23.03 15.12
+    rect nwell 4.24 14.45 26.0 26.0
+    rect nsubdiff 4.5 14.75 25.7 15.05
+    rect nsubdiffcont 4.6 14.82 25.6 14.98
+    rect metal1 4.5 14.68 27.13 15.12
 
     # XMS6 gates tied to vss at the top strap
-    rect metal1 1.2 25.74 19.36 26.2
-    foreach x {2.0 10.0 18.0} {
+    rect metal1 6.8 25.74 24.96 26.2
+    foreach x {7.6 15.6 23.6} {
         cut via1 $x 25.97
         rect metal2 [expr {$x - 0.2}] 25.8 [expr {$x + 0.2}] 27.2
         cut via2 $x 27.075
@@ -255,16 +260,15 @@ proc inject::draw {} {
 
     # Resistors
     # The generator's Metal2 end stubs fall short of M2.d; the ones not met by a riser are widened.
-    resistor XRS2 22.8 15.5 10
-    resistor XRS1 24.2 15.5 8
-    resistor XR1 25.6 15.5 3.78
-    rect metal1 22.57 14.68 23.03 15.835
-    rect metal2 22.62 15.505 22.98 15.95
-    rect metal2 22.62 25.9 22.98 26.355
-    cut via2 22.8 26.17
-    rect metal3 22.65 26.07 38.2 26.27
-    rect metal2 24.2 23.985 24.9 24.355
-    rect metal2 25.6 19.765 26.3 20.135
+    resistor XRS1 3.0 15.5 8
+    resistor XRS2 26.9 15.5 10
+    resistor XR1 28.3 15.5 3.78
+    rect metal1 26.67 14.68 27.13 15.835
+    rect metal2 26.72 15.505 27.08 15.95
+    rect metal2 26.72 25.9 27.08 26.355
+    cut via2 26.9 26.17
+    rect metal3 26.75 26.07 38.2 26.27
+    rect metal2 28.3 19.765 29.0 20.135
 
     # Logic row nets
     route 0.90 {{x1 A} {x5 B}} {1.5}
@@ -288,33 +292,33 @@ proc inject::draw {} {
     route 0.90 {{x17 Y}} {34.2}
 
     # PMOS band nets
-    route 5.07 {{XM2 G}} {7.85}
-    rect metal3 0 4.97 7.6 5.17
-    route 5.07 {{XM5 D} {XM6 D}} {8.5}
-    rect metal3 8.26 4.97 36.0 5.17
+    route 5.07 {{XM2 G}} {9.15}
+    rect metal3 0 4.97 8.9 5.17
+    route 5.07 {{XM5 D} {XM6 D}} {9.8}
+    rect metal3 9.56 4.97 36.0 5.17
     route 5.49 {{XM9 D} {XM10 D} {XMS1 G} {XMS5 G}} {3.0}
-    route 5.49 {{XM1 D} {XM2 D} {XM5 G}} {7.0}
-    route 5.49 {{XM6 G} {XMF1 D} {XMF2 D}} {10.5}
+    route 5.49 {{XM1 D} {XM2 D} {XM5 G}} {8.3}
+    route 5.49 {{XM6 G} {XMF1 D} {XMF2 D}} {11.8}
     route 5.49 {{XMD4 D 4.955} {XMB2 G}} {16.0}
-    route 5.91 {{XM10 G}} {24.1}
     route 6.33 {{XM9 G}} {1.5}
-    route 6.33 {{XMS1 D}} {3.5}
-    route 6.33 {{XM1 G}} {6.5}
-    route 6.33 {{XMF1 G} {XMA2 D} {XMD4 G}} {13.0}
-    route 6.75 {{XMS5 D}} {4.0}
-    route 6.75 {{XMF2 G} {XMB2 D}} {14.0}
-    route 7.17 {{XMA2 G}} {14.5}
+    route 6.33 {{XM1 G}} {7.8}
+    route 6.75 {{XMF2 G} {XMB2 D}} {13.4}
+    route 7.17 {{XMA2 D} {XMF1 G} {XMD4 G}} {5.845 14.5}
 
     # NMOS band nets
     route 10.60 {{XM11 D} {XMS2 G}} {3.0}
-    route 10.60 {{XM3 D} {XM7 G}} {7.0}
-    route 10.60 {{XM8 G} {XMF3 D}} {10.5}
-    route 10.60 {{XMF4 G} {XMA1 D} {XMD3 G}} {13.0}
+    route 10.60 {{XM3 D} {XM7 G}} {8.3}
+    route 10.60 {{XM8 G} {XMF3 D}} {11.8}
+    route 10.60 {{XMF4 G} {XMD3 G}} {14.5}
     route 11.02 {{XM11 G}} {1.5}
-    route 11.02 {{XM4 G}} {7.85}
-    route 11.02 {{XMF3 G} {XMB1 D}} {14.0}
+    route 11.02 {{XM4 G}} {9.15}
+    route 11.02 {{XMF3 G} {XMB1 D}} {13.4}
     route 11.44 {{XM12 G}} {24.1}
-    route 11.86 {{XM7 D}} {8.5}
+    route 11.86 {{XM7 D}} {9.8}
+
+    # Enable gates joined on one Metal2 riser
+    terminal {XM10 G}
+    rect metal2 2.3 7.89 2.5 14.49
 
     # Dither taps
     foreach {name y x} {XMC8_15 11.44 34.2 XMC1 11.86 25.5 XMC2_3 12.28 27.3 XMC4_7 12.70 30.3} {
@@ -327,47 +331,75 @@ proc inject::draw {} {
         link $x 0.90 $y
     }
 
-    # Nets reaching the stretch well and resistors
-    route 13.30 {{XMS2 D}} {4.0}
-    rect metal2 24.1 13.15 24.3 15.875
-    cut via2 24.2 13.30
-    rect metal3 3.85 13.2 24.35 13.4
-    route 13.72 {{XMS3 G} {XMS4 G}} {3.5}
-    rect metal2 24.7 13.57 24.9 24.355
-    cut via2 24.8 13.72
-    rect metal3 3.35 13.62 24.95 13.82
-    route 14.14 {{XMS3 D} {XMA1 G} {XMS4 Dlow}} {14.5}
+    # Stretch chain on Metal2 risers in the gaps between the band terminals
+    # stretch_drive, crossing to XRS1 on Metal3
+    terminal {XMS5 D}
+    terminal {XMS2 D}
+    rect metal2 3.145 5.385 3.345 13.15
+    cut via2 3.245 13.0
+    rect metal3 1.45 12.9 3.395 13.1
+    cut via2 1.6 13.0
+    rect metal2 1.5 12.85 1.7 24.425
+    rect metal2 1.5 24.055 3.18 24.425
+
+    # admit_late
+    terminal {XMS1 D}
+    terminal {XMS3 G}
+    terminal {XMS4 G}
+    rect metal2 4.02 8.435 4.645 8.635
+    rect metal2 4.445 8.385 4.645 8.685
+    rect metal2 4.02 11.24 5.1 11.44
+    rect metal2 4.9 11.19 5.1 11.49
+    rect metal2 4.02 8.435 4.22 17.04
+    rect metal2 2.82 15.505 4.22 15.875
+    rect metal2 4.02 16.79 5.5 16.99
+    rect metal2 5.3 16.74 5.5 17.04
+
+    # admit_late_b from the right-hand drain strips of XMS3 and XMS4
+    cut via1 5.055 10.265
+    rect metal2 4.955 10.07 5.155 10.79
+    cut via2 5.055 10.60
+    route 10.60 {{XMA1 G}}
+    rect metal3 4.905 10.5 6.45 10.7
+    terminal {XMA2 G}
+    rect metal2 6.2 6.89 6.4 13.6
+    rect metal2 5.6 13.4 6.4 13.6
+    cut via1 5.7 15.9
+    rect metal2 5.6 13.4 5.8 16.05
+
+    # admit_c from XMA1 up to the PMOS band track
+    route 11.02 {{XMA1 D}} {5.845}
+
+    # Dither nets out to XR1, and the loop input
     route 14.56 {{XMD3 D}}
-    rect metal2 25.5 14.41 25.7 15.875
-    cut via2 25.6 14.56
-    rect metal3 14.795 14.46 25.75 14.66
+    rect metal2 28.2 14.41 28.4 15.875
+    cut via2 28.3 14.56
+    rect metal3 14.795 14.46 28.45 14.66
     route 14.98 {{XMB1 G}} {16.0}
-    rect metal2 26.1 14.83 26.3 20.135
-    cut via2 26.2 14.98
-    rect metal3 15.85 14.88 27.4 15.08
+    rect metal2 28.8 14.83 29.0 20.135
+    cut via2 28.9 14.98
+    rect metal3 15.85 14.88 29.05 15.08
     foreach name {XMC1 XMC2_3 XMC4_7 XMC8_15} {
         lassign $device($name.gate) gx gy
         cut via1 $gx $gy
         rect metal2 [expr {$gx - 0.1}] [expr {$gy - 0.15}] [expr {$gx + 0.1}] 15.13
         cut via2 $gx 14.98
     }
-    route 15.40 {{XM3 G}} {6.5}
-    rect metal3 6.15 15.3 36.1 15.5
+    route 15.40 {{XM3 G}} {7.8}
+    rect metal3 7.45 15.3 36.1 15.5
 
     # Links between the logic row and the two channels
     link 1.5 0.90 11.02
     link 24.1 0.90 11.44
     link 3.0 5.49 10.60
-    link 3.5 6.33 13.72
-    link 4.0 6.75 13.30
-    link 6.5 6.33 15.40
-    link 7.0 5.49 10.60
-    link 7.85 5.07 11.02
-    link 8.5 5.07 11.86
-    link 10.5 5.49 10.60
-    link 13.0 6.33 10.60
-    link 14.0 6.75 11.02
-    link 14.5 7.17 14.14
+    link 5.845 7.17 11.02
+    link 7.8 6.33 15.40
+    link 8.3 5.49 10.60
+    link 9.15 5.07 11.02
+    link 9.8 5.07 11.86
+    link 11.8 5.49 10.60
+    link 13.4 6.75 11.02
+    link 14.5 7.17 10.60
     link 16.0 5.49 14.98
 
     # Power straps and spines at the right edge

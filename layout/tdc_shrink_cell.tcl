@@ -30,6 +30,7 @@ set ::vss_rail {2.0 3.2}
 set ::signal_track {10.4 10.7}
 set ::vdd_strap {13.8 15.0}
 set ::edge_length 0.25
+set ::stretch_tail_width 5.8
 
 proc shrink_element {cell {dummy 0}} {
     load $cell -force
@@ -41,7 +42,9 @@ proc shrink_element {cell {dummy 0}} {
 
     # Tails: M5 starved by vbias, M11 on vdd; tops level so both inverters sit at one height
     mos m5 sg13_lv_nmos 1.2 0.95 w 6.5 l 0.13 nf 8 topc 0 botc 1
-    mos m11 sg13_lv_nmos 6.18 0.3 w 7.15 l 0.13 nf 4 topc 0 botc 1
+    set tail_b $::stretch_tail_width
+    set y11 [expr {7.45 - $tail_b}]
+    mos m11 sg13_lv_nmos 6.18 $y11 w $tail_b l 0.13 nf 4 topc 0 botc 1
 
     # Edge devices, two fingers each, poly of N and P in line; strips at x0 + 0.02 + k * pitch
     set length $::edge_length
@@ -79,8 +82,8 @@ proc shrink_element {cell {dummy 0}} {
     }
 
     # M11 gates to vdd on Metal3
-    rect metal1 6.455 0.37 9.1 0.53
-    rect metal1 8.7 0.37 9.1 1.4
+    rect metal1 6.455 [expr {$y11 + 0.07}] 9.1 [expr {$y11 + 0.23}]
+    rect metal1 8.7 0.9 9.1 [expr {max(1.4, $y11 + 0.23)}]
     cut via1 8.9 1.1
     rect metal2 8.7 0.9 9.1 1.3
     cut via2 8.9 1.1

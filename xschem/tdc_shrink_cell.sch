@@ -34,7 +34,7 @@ C {lab_pin.sym} 600 -30 0 1 {name=p41 lab=out}
 C {lab_pin.sym} 560 0 0 0 {name=p42 lab=mid}
 C {lab_pin.sym} 600 30 0 1 {name=p43 lab=tail_b}
 C {lab_pin.sym} 600 0 0 1 {name=p44 lab=vss}
-C {lv_nmos.sym} 580 130 0 0 {name=M11 l=0.13u w=28.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=9.724p ad=5.434p ps=37.46u pd=30.12u}
+C {lv_nmos.sym} 580 130 0 0 {name=M11 l=0.13u w=23.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=7.888p ad=4.408p ps=30.39u pd=24.43u}
 C {lab_pin.sym} 600 100 0 1 {name=p51 lab=tail_b}
 C {lab_pin.sym} 560 130 0 0 {name=p52 lab=vdd}
 C {lab_pin.sym} 600 160 0 1 {name=p53 lab=vss}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 600 130 0 1 {name=p54 lab=vss}
 T {P 5.2u, N 3.25u, scaled 1.3 times: more node charge for less edge noise, within the 400 pJ limit (edge_noise, energy)} 40 -215 0 0 0.2 0.2 {}
 T {tail 52u/0.13u: starved part about 20 to 65 ps a lap for vbias 0.88 to 0.70 V at tt} 40 200 0 0 0.2 0.2 {}
 T {short tail: its own mismatch lands on a 1 to 2 ps starved part only} 40 225 0 0 0.2 0.2 {}
-T {tail 28.6u against 52u: built-in stretch near -15 ps a lap with vbias at vdd at tt} 520 200 0 0 0.2 0.2 {}
+T {tail 23.2u against 52u: built-in stretch that puts the trim point near code 19 at tt, as drawn and extracted} 520 200 0 0 0.2 0.2 {}
 C {ipin.sym} -100 -200 0 0 {name=pin0 lab=in}
 C {ipin.sym} -100 -170 0 0 {name=pin1 lab=vbias}
 C {opin.sym} -100 -140 0 0 {name=pin2 lab=out}
