@@ -8,9 +8,9 @@ admission: arm in mid-pulse, a pulse during a conversion, a pulse after the read
 .option trtol=7 xtrtol=7
 
 * The deck cannot see the corner's name, so the trimmed code is picked from the supply:
-* 10 at 1.08 V (ss), 23 at 1.32 V (ff) and 19 otherwise (tt), as the convert bench's
+* 12 at 1.08 V (ss), 21 at 1.32 V (ff) and 19 otherwise (tt), as the convert bench's
 * search starts.
-.param code={vdd < 1.14 ? 10 : (vdd > 1.26 ? 23 : 19)}
+.param code={vdd < 1.14 ? 12 : (vdd > 1.26 ? 21 : 19)}
 .param level=4
 
 .param width_second=0.3n

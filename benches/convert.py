@@ -297,8 +297,8 @@ def bench_setup(name, jobs, step_ps=None, options=""):
 
 
 def start_code(vdd):
-    """The code that trimmed the schematic at this supply, where the search starts."""
-    return 10 if vdd < 1.14 else 23 if vdd > 1.26 else 19
+    """The code that trims the drawn ring at this supply, where the search starts."""
+    return 12 if vdd < 1.14 else 21 if vdd > 1.26 else 19
 
 
 def rest_level(found, pulse_ns):

@@ -74,7 +74,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args()
     setup = convert.bench_setup("energy", 1)
-    # The code that trimmed the schematic at this supply (convert's search picks it in CI and
+    # The code that trims the drawn ring at this supply (convert's search picks it in CI and
     # prints it), as in the wake, dither and admission decks; the run needs no search of its own.
     code = convert.start_code(setup.vdd)
 

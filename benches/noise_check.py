@@ -58,8 +58,8 @@ PROBE_FARADS = 20e-15
 
 
 def trim_code(vdd):
-    """The code that trimmed the schematic at this supply, as the other decks take it."""
-    return 10 if vdd < 1.14 else 23 if vdd > 1.26 else 19
+    """The code that trims the drawn ring at this supply, as the other decks take it."""
+    return 12 if vdd < 1.14 else 21 if vdd > 1.26 else 19
 
 
 # Element netlist

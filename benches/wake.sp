@@ -4,8 +4,8 @@ wake: pd released at 50 ns from a settled power-down, reference switched on by t
 .include build/netlist/lap_counter_cells.spice
 .option klu
 * The deck cannot see the corner's name, so it takes the trimmed code of each
-* supply where the convert bench's search starts (19 at 1.2 V, 10 at 1.08 V, 23 at 1.32 V).
-.param code={vdd < 1.14 ? 10 : (vdd > 1.26 ? 23 : 19)} level=4
+* supply where the convert bench's search starts (19 at 1.2 V, 12 at 1.08 V, 21 at 1.32 V).
+.param code={vdd < 1.14 ? 12 : (vdd > 1.26 ? 21 : 19)} level=4
 
 * supply
 vsupply VDD 0 {vdd}

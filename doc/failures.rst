@@ -822,6 +822,54 @@ probe at 12.0 and 13.0 CPU s and the 2 ns conversions at 353 to 515 CPU s; every
 was the same as in the second. The budget holds in the second and third runs and not in
 the first; the drawn ring will make every ring bench slower again.
 
+The drawn ring ran faster, entered wider and shrank more than its schematic
+------------------------------------------------------------------------------
+
+The ring was drawn (layout/tdc_ring.tcl) with the schematic's sizes, and signoff simulates
+its extraction with the kit's ``pre_layout=0``, which takes out the overlap and fringe
+capacitance that the MOS models add to a schematic. Magic found 2.8 fF of wiring on each
+stage's output and 2.6 fF on each element's middle node, against the 3.4 fF that the
+schematic had estimated, and 9.4 and 5.4 fF on the two tail nodes, which the schematic
+did not have. Three figures moved past their limits.
+
+- ring_hold at ff_1p32V_0C. The rows extracted with the injection gate still from its
+  schematic (netlists joined by hand outside signoff, deck of the ring's own ring_hold)
+  locked at 2.0 ns. With ``pre_layout=1`` on the same rows the loop took 2.81 ns a lap, so
+  the lost device capacitance was the cause. The edge devices went from L 0.22 to 0.25 um,
+  in the schematic and the layout script alike, and the same check held 2.3 ns.
+- The injection gate, once drawn, widened a 2.0 ns pulse to 2.36 ns on its first lap
+  against 2.21 ns from its schematic, and the ring held only 2.0 ns again
+  (``signoff sim signoff/tdc_ring.toml ring_hold --corner ff_1p32V_0C``). The stretch
+  stage's nets carried 15.7 fF (admit_late), 9.4 fF (admit_late_b) and 9.4 fF
+  (stretch_drive) of wiring, against about 1 fF that its weak MS4 was sized for, because
+  the gate's first layout ran them on Metal3 tracks across the whole cell. The same
+  extraction with those three nets' capacitance scaled to 15% held 2.3 ns. The gate was
+  placed again with the stretch chain together (3.2, 2.6 and 3.8 fF), and the drawn ring
+  holds 2.3 ns.
+- The trim range. trim_step on the extraction gave alpha at code 31 of 24.4 ps at tt and
+  22.4 ps at ff_1p32V_0C (9.1 and 15.3 ps on the schematic), so tt could not reach the
+  22.5 ps target, and convert at ss_1p08V_70C trimmed at code 27 instead of 10. In the tt
+  run's netlist, removing the tail nodes' wiring gave 23.6 ps and L 0.22 um gave 19.6 ps,
+  so most of the shift came with the extraction and about 5 ps with the longer edge
+  devices. The built-in stretch comes from the second tail (M11, gate on vdd) being
+  narrower than the first, and a narrower M11 lowers alpha at every code. At 20 um alpha
+  ran from 50.5 to -0.2 ps over the codes with the tt trim point at code 11; at 23.2 um
+  (4 fingers of 5.8 um) from 61.6 to 11.2 ps with tt at code 19, as on the schematic.
+  M11 is now 23.2 um. trim_step on the extraction then trims tt at code 19 (22.2 ps,
+  largest step 6.1%), ss_1p08V_70C at 12 (21.7 ps, 9.4%) and ff_1p32V_0C at 21 (21.8 ps,
+  7.0%), with code 31 reaching 1.72 sigma of alpha below the target at ff_1p32V_0C
+  against 1.4 to 1.6 before. The decks that take the trimmed code from the supply now
+  take 19, 12 and 21.
+
+Magic writes every finger as a transistor: 848 in the ring, against 315 instances in its
+netlist with m=2 pairs and the dummies, which would have made every ring run about twice as slow.
+tools/merge_fingers.py merges parallel fingers of the same size into one instance with m
+and the mean junction areas, which keeps the total diffusion capacitance, and signoff
+simulates that netlist as the project's own extraction after checking it against the
+schematic and Magic's capacitance: 304 instances, of which 24 are in the four dummies. The
+extracted 2 ns conversion at ss_1p08V_70C, measured alone first, took 533 CPU s (515 on the
+schematic in the last CI run).
+
 Bench failures met while the benches were brought up
 ----------------------------------------------------
 

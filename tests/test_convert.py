@@ -12,8 +12,8 @@ import convert  # noqa: E402
 class StartCode(unittest.TestCase):
     def test_codes_by_supply(self):
         self.assertEqual(convert.start_code(1.2), 19)
-        self.assertEqual(convert.start_code(1.08), 10)
-        self.assertEqual(convert.start_code(1.32), 23)
+        self.assertEqual(convert.start_code(1.08), 12)
+        self.assertEqual(convert.start_code(1.32), 21)
 
 
 if __name__ == "__main__":
