@@ -129,8 +129,9 @@ def control(setup, run):
     bits = [f"v(q{bit})" for bit in range(7, -1, -1)]
     saved = list(setup.probes.values())
     if run.short and not run.life:
-        # Stop when the counter reaches 6, after the last fit lap has gone past.
-        stop = f"stop when v(q2) > {COUNTER_HIGH / 2:g} when v(q1) > {COUNTER_HIGH / 2:g}"
+        # Stop when the counter is one past the last fit lap.
+        count = measure.FIT_LAPS[1] + 1
+        stop = "stop" + "".join(f" when v(q{bit}) > {COUNTER_HIGH / 2:g}" for bit in range(8) if count >> bit & 1)
     else:
         # Busy is low until the first lap comes back, so only a fall after that ends the run.
         stop = f"stop when time > {run.busy_after_ns:.4g}n when v(busy) < {setup.half:g}"

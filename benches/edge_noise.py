@@ -93,7 +93,7 @@ def main():
     # alpha from laps 3 to 5 of the macro
     waves = measure.read_wrdata(folder / "loop.txt", ["v(xdut.loop)"])
     _, widths = measure.lap_widths(waves["time"], waves["v(xdut.loop)"], vdd / 2, PULSE_START)
-    alpha_ps = measure.lap_slope(widths * 1e12, measure.FIT_LAPS)[0]
+    alpha_ps = measure.lap_slope(widths * 1e12, (3, 5))[0]
     if not alpha_ps > 0:
         raise measure.MeasureError(f"the pulse does not shrink (alpha {alpha_ps:g} ps)")
     laps = measure.TREF_PS / alpha_ps

@@ -27,7 +27,7 @@ plan by a second reader yet.
        spread in alpha against about 20 ps nominal, and a trim of x3 around 20 ps covers
        only 1.9 sigma.
      - serious
-     - Edge devices at L 0.22 um as two separately drawn fingers, a built-in stretch
+     - Edge devices at L 0.25 um (0.22 before the ring was drawn) as two drawn fingers, a built-in stretch
        so that the trim works on a large starved part, and a trim reach set from corners
        plus 4 sigma (see R18).
      - ``make sigma`` (16 samples of the macro at tt, code 16): sigma 6.4 ps a lap.
@@ -93,7 +93,9 @@ plan by a second reader yet.
        same step and tolerances.
      - convert's model_error_pct (schematic). ``make half-step`` reruns convert at tt
        with a 5 ps step: N for 2 ns moves from 96 to 94 (2.1%, over the 1% aim, listed).
-       The extracted ring is not drawn yet.
+       Since the ring was drawn, convert simulates its extraction; the first CI run on it
+       missed 3% at ss_1p08V_0C (3.08%), and the fit laps went from 3 to 5 to 3 to 8 (design
+       failures).
    * - R10
      - Aiming at N = 100 ignores T_off and can leave alpha under 17 ps.
      - serious
@@ -255,7 +257,9 @@ plan by a second reader yet.
        abutting a stage would load it.
      - serious
      - Dummies with input on VSS and output open, in spice/tdc_ring.spice as well.
-     - Not built yet (the ring is not drawn).
+     - ``signoff run signoff/tdc_ring.toml``: LVS matches the drawn ring with its four
+       dummies against spice/tdc_ring.spice. A dummy's input and output stop 0.5 um short of
+       its edges, so the stage that abuts it sees no extra gate.
    * - R30
      - sigma of alpha at ss_1p08V_70C is 11.6 ps a lap on 16 samples, against 6.4 at tt,
        so the trim's reach must be about 35 ps there.

@@ -861,6 +861,20 @@ did not have. Three figures moved past their limits.
   against 1.4 to 1.6 before. The decks that take the trimmed code from the supply now
   take 19, 12 and 21.
 
+- model_agreement at ss_1p08V_0C. The first CI run on the extraction gave 3.08% (limit 3;
+  0.25% on the schematic) and 2.89% at ss_1p08V_70C. The model took each short run's shrink
+  from laps 3 to 5, but on the extracted ring the shrink of a lap moves by up to 0.9 ps in
+  a pattern of about six laps, on top of a rise of about 0.3 ps over the first eight laps
+  (at tt, the same at a 5 ps step). In the whole 2 ns conversion at ss_1p08V_0C laps 3 to
+  5 lost 21.9 to 22.0 ps against about 22.45 ps on average over the conversion. The fit now
+  spans laps 3 to 8 (the short runs stop at count 9 instead of 6), both in convert's alpha
+  and in the lap map's shrink points, which costs about 20 CPU s more for each short run at
+  the slow corners. The cause of the pattern was not found. From lap 3 on, vbias and
+  vdd_sw stay within 0.1 mV in the ss_1p08V_0C conversion, and at tt the inputs of the
+  gate's loop path (admit_final_b, enable) within 0.5 mV; vdd_stretch, which only the
+  stretch stage uses, falls by 40 mV over the first ten laps, and the dither node
+  admit_slow_b moves by 14 mV from lap to lap.
+
 Magic writes every finger as a transistor: 848 in the ring, against 315 instances in its
 netlist with m=2 pairs and the dummies, which would have made every ring run about twice as slow.
 tools/merge_fingers.py merges parallel fingers of the same size into one instance with m

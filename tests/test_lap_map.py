@@ -46,11 +46,11 @@ class Entry(unittest.TestCase):
 
 class Shrink(unittest.TestCase):
     def test_point_from_settled_laps(self):
-        # Laps 1 and 2 widen as the supply settles; laps 3 to 5 lose 21.5 ps each.
-        widths = [2300 * PS, 2250 * PS, 2200 * PS, 2178.5 * PS, 2157 * PS, 2000 * PS]
+        # Laps 1 and 2 widen as the supply settles; laps 3 to 8 lose 21.5 ps each.
+        widths = [2300 * PS, 2250 * PS, *(2200 * PS - 21.5 * PS * np.arange(6)), 2000 * PS]
         width, alpha = lap_map.shrink_points(widths)
         self.assertAlmostEqual(alpha / PS, 21.5, places=6)
-        self.assertAlmostEqual(width / PS, 2178.5, places=6)
+        self.assertAlmostEqual(width / PS, 2146.25, places=6)
 
     def test_growing_pulse_fails(self):
         with self.assertRaises(MeasureError):

@@ -89,10 +89,10 @@ class Edges(unittest.TestCase):
             measure.crossings([0.0, 1.0, 2.0], [0.0, math.nan, 1.0], 0.5, True)
 
     def test_lap_widths(self):
-        time, loop = ring_waveform(2 * NS, 21.5 * PS, 3.8 * NS, 6)
+        time, loop = ring_waveform(2 * NS, 21.5 * PS, 3.8 * NS, 9)
         leading, widths = measure.lap_widths(time, loop, 0.6)
-        np.testing.assert_allclose(leading, 5 * NS + 3.8 * NS * np.arange(1, 7), atol=0.01 * PS)
-        np.testing.assert_allclose(widths, 2 * NS - 21.5 * PS * np.arange(1, 7), atol=0.01 * PS)
+        np.testing.assert_allclose(leading, 5 * NS + 3.8 * NS * np.arange(1, 10), atol=0.01 * PS)
+        np.testing.assert_allclose(widths, 2 * NS - 21.5 * PS * np.arange(1, 10), atol=0.01 * PS)
         self.assertAlmostEqual(measure.loop_delay(leading) / NS, 3.8, places=6)
 
     def test_pulse_cut_at_end(self):
@@ -154,12 +154,12 @@ class Counter(unittest.TestCase):
 
 class Model(unittest.TestCase):
     def laps(self, width, alpha, entry):
-        return width - entry - alpha * np.arange(1, 7)
+        return width - entry - alpha * np.arange(1, 10)
 
-    def test_fit_uses_laps_3_to_5(self):
+    def test_fit_uses_laps_3_to_8(self):
         widths = self.laps(2 * NS, 21.5 * PS, 0)
-        widths[0] += 100 * PS
-        widths[5] -= 100 * PS
+        widths[1] += 100 * PS
+        widths[8] -= 100 * PS
         self.assertAlmostEqual(measure.lap_slope(widths)[0] / PS, 21.5, places=6)
 
     def test_too_few_laps(self):

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from tdc_measure import MeasureError
+from tdc_measure import FIT_LAPS, MeasureError
 
 # Laps before this one still see vdd_sw settling after the pulse entered.
 SETTLED_LAP = 3
@@ -27,7 +27,7 @@ def entry_departure(entries):
     return float(entries["0p2ns"] - (entries["1ns"] - 0.8 * (entries["2ns"] - entries["1ns"])))
 
 
-def shrink_points(widths, first=SETTLED_LAP, laps=3):
+def shrink_points(widths, first=SETTLED_LAP, laps=FIT_LAPS[1] - FIT_LAPS[0] + 1):
     """(mean width, width lost a lap) over up to laps settled laps of one run, by least squares."""
     widths = np.asarray(widths, float)
     last = min(len(widths), first - 1 + laps)

@@ -9,7 +9,9 @@ import numpy as np
 TARGET_ALPHA_PS = 22.5
 ACCEPTED_ALPHA_PS = (17.6, 24.2)
 ACCEPTED_N_2NS = (83, 97)
-FIT_LAPS = (3, 5)
+# Laps 3 to 8: the drawn ring's shrink moves by up to 0.9 ps from lap to lap in a pattern of
+# about six laps, so the fit spans one such period rather than the low laps 3 to 5.
+FIT_LAPS = (3, 8)
 TREF_PS = 2000.0
 STEP_WINDOW = (75, 125)
 

@@ -16,11 +16,25 @@ switches power the macro down between measurements.
  pd ─► tdc_header: vdd_sw for ring, detector and counter; vdd_bias for the DAC; iref and vbias clamped
 ```
 
+![The drawn ring: the injection gate at the left, then two rows of 16 elements with a dummy at each row end](doc/tdc_ring_layout.png)
+
+The ring and its injection gate are drawn as one array of 214 by 30 um (above, Metal1 blue,
+Metal2 purple, Metal3 orange, Metal4 teal), by three short Magic scripts with the kit's device
+generators: layout/tdc_shrink_cell.tcl draws the element (LINES_ELEMENT lines),
+layout/tdc_inject.tcl the injection gate (LINES_INJECT lines) and layout/tdc_ring.tcl the array
+(LINES_RING lines). The element is 9.4 by 15 um with its input and output on one Metal2 track
+at opposite edges, so neighbours abut and every stage drives the same wire. Row 2 is row 1
+turned round, so the rows share the vdd strap in the middle and the loop folds at the right
+end with one Metal4 hop; vbias and vss run on Metal2 rails along the outer edges. A dummy
+element at each row end has its input on vss and its output open. `make layout` writes
+build/gds/tdc_ring.gds and the picture above (doc/tdc_ring_layout.png, written by
+layout/plot_layout.py).
+
 Each shrink element is a pair of identical inverters with a series NMOS tail. The first
 tail sits on vbias and slows the leading edge, and the second has its gate on vdd, so N
-and P strength cancel between the two edges at every corner. The second tail is narrower,
-which builds in a stretch of about 20 ps a lap, so the trim works on a starved part of
-20 to 70 ps instead of trimming toward zero. The injection gate admits exactly one whole
+and P strength cancel between the two edges at every corner. The second tail is narrower
+(23.2 um against 52 um), which builds in a stretch, so the trim works on a starved part of
+10 to 60 ps instead of trimming toward zero. The injection gate admits exactly one whole
 pulse for each arm: it opens only after pulse has been seen low with arm high, and arm
 low clears taken. It stretches the admitted pulse by a fixed amount, which keeps a 0.2 ns
 input clear of the width at which the ring drops a pulse, and then shortens it by dth
@@ -128,6 +142,10 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `make convert` | builds the netlists and the counter, then converts a 2 ns, a 1 ns and a 0.2 ns pulse with the whole macro at tt_1p20V_27C (about 13 CPU minutes) |
 | `make test` | builds everything and passes the tests: the measurement code's unit tests and the lap counter's RTL test |
 
+Both build the drawn ring first (`make layout`): Magic draws it, `signoff extract` extracts
+it, and tools/merge_fingers.py joins the parallel fingers of each device into one instance
+with m, which every ring bench then simulates.
+
 Other targets run benches that CI does not, or not at every corner:
 
 | Target | What it runs |
@@ -150,7 +168,11 @@ Other targets run benches that CI does not, or not at every corner:
 
 The project needs the `signoff` command, which is installed on the machine and not part
 of this repository. `signoff run signoff/tdc.toml` runs every bench at the five corners
-and holds each figure to the specification's limits in signoff/tdc.limits.toml. Only a
+and holds each figure to the specification's limits in signoff/tdc.limits.toml.
+`signoff run signoff/tdc_ring.toml` checks the drawn ring alone: DRC in the kit's KLayout
+deck, LVS against spice/tdc_ring.spice and its leaf cells, the extraction, its row
+ring_hold_drawn on the extracted ring (vbias from the DAC's schematic and vdd_sw through
+the header's), and the planted layout fault. Only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list in signoff/pending, which CI prints.
 
@@ -160,12 +182,13 @@ is on the pending list in signoff/pending, which CI prints.
 |---|---|
 | xschem | leaf cells as schematics, and device symbols that carry junction areas |
 | spice | tdc_ring and tdc_macro above the leaf cells, and the lap counter's d_cosim wrapper |
+| layout | Magic scripts of the element, the injection gate and the ring array, the EXTBlock step for the rppd resistors, and the script that draws the layout picture |
 | rtl | lap counter and its testbench |
 | benches | ngspice decks, the shared simulator settings, and the scripts of the convert, energy, settings study and noise check commands and of the ring_hold, trim_step and edge_noise decks |
-| tools | measurement code, the noise check's report, the lap map that convert's model counts on, the counter's synthesis script and the script that draws the bias DAC |
+| tools | measurement code, the noise check's report, the lap map that convert's model counts on, the finger merge of the extracted ring, the counter's synthesis script and the script that draws the bias DAC |
 | doc | design review and design failures |
-| tests | unit tests of the measurement code and the lap map, their input cases, and the planted fault |
+| tests | unit tests of the measurement code and the lap map, their input cases, and the planted faults |
 | signoff | configuration, the locked limits and the pending list |
 
-Tools used: ngspice 45, xschem, Icarus Verilog, Yosys, Python 3 with numpy and scipy,
+Tools used: ngspice 45, xschem, Magic, KLayout (its Python module), Icarus Verilog, Yosys, Python 3 with numpy and scipy,
 and the IHP SG13G2 PDK under PDK_ROOT.
