@@ -357,8 +357,8 @@ def search(setup):
         print(f"code {code}: alpha {alpha * 1e12:.3f} ps (2 ns), {run.cpu_s:.0f} CPU s", file=sys.stderr, flush=True)
         return alpha * 1e12
 
-    # Starting from the code that trimmed the schematic at this supply saves runs at the
-    # slow and fast corners; the search converges from any start.
+    # Starting from the code that trims the drawn ring at this supply saves runs at the
+    # slow and fast corners; the search converges from any start (tests/test_tdc_measure.py).
     code, _ = measure.search_code(alpha_ps, start=start_code(setup.vdd))
     if len(tried) < 2:
         # The search stopped at an end of the range; the gain needs a neighbour.

@@ -909,6 +909,13 @@ Bench failures met while the benches were brought up
   machine against 433 to 483 before. It needs build/cosim/lap_counter.vvp, which make all
   builds. At tt the spurious lap from the detector's operating point (start_laps) went
   from 1 to 0 with the lighter load; it is in no case's condition.
+- convert's trim search stopped with an error when a code gave alpha at or below zero,
+  because it steps on ln(alpha). The present schematic without wire (the sizes drawn,
+  run for the README's table of what extraction moved) gives -0.3 and -1.6 ps at the
+  slow corners' start code 12 and trims at code 3 there. A code with alpha at or below
+  zero now counts as below the target and off the log line: the search halves the way
+  toward code 0, or into the bracket, until it has codes with a positive alpha (5 runs
+  at both slow corners; tests/test_tdc_measure.py has the case).
 - trim_step kept its walk's state in a plot that the next transient replaced, because
   ngspice puts a vector made with let into the current plot. The state is now made before
   the first transient.

@@ -227,6 +227,19 @@ class Trim(unittest.TestCase):
             code, _ = measure.search_code(lambda code: alphas[code], target=TARGET, start=start)
             self.assertEqual(code, best)
 
+    def test_widening_codes(self):
+        # At the high codes the ring widens the pulse (alpha below zero), as the element's
+        # schematic without wire does at the slow corners; the search must still find the code.
+        alphas = [60 - 5 * code for code in range(32)]
+        best = min(range(32), key=lambda each: abs(alphas[each] - 21.5))
+        for start in (0, 12, 19, 31):
+            code, known = measure.search_code(lambda code: alphas[code], target=TARGET, start=start)
+            self.assertEqual(code, best)
+            self.assertLessEqual(len(known), 6)
+
+    def test_never_shrinking_ends_at_code_0(self):
+        self.assertEqual(self.search([-1.0 - code for code in range(32)]), 0)
+
     def test_rising_alpha_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.search_code(lambda code: 10 + code)

@@ -210,7 +210,10 @@ def search_code(alpha_of, target=TARGET_ALPHA_PS, codes=32, start=16, slope=-0.1
     Each next code comes from ln(alpha) on a line: between the two known codes that bracket
     the target once there are such, else through the last two codes (or the given slope per
     code from the first). It stays strictly inside the bracket, so the search ends once two
-    adjacent codes bracket the target or an end of the range is reached, in about three runs."""
+    adjacent codes bracket the target or an end of the range is reached, in about three runs.
+    A code whose alpha is zero or negative (the ring widens the pulse there) lies below the
+    target but off the log line: the line then uses only the codes with a positive alpha, and
+    with none yet the next code is halfway down toward code 0, or halfway into the bracket."""
     known = {}
 
     def alpha(code):
@@ -218,7 +221,7 @@ def search_code(alpha_of, target=TARGET_ALPHA_PS, codes=32, start=16, slope=-0.1
             if len(known) == limit:
                 raise MeasureError(f"the trim search took {limit} runs without bracketing {target} ps")
             known[code] = alpha_of(code)
-            if not (math.isfinite(known[code]) and known[code] > 0):
+            if not math.isfinite(known[code]):
                 raise MeasureError(f"alpha at code {code} is {known[code]}")
         return known[code]
 
@@ -230,19 +233,26 @@ def search_code(alpha_of, target=TARGET_ALPHA_PS, codes=32, start=16, slope=-0.1
         low, high = (max(above) if above else None), (min(below) if below else None)
         if high == 0 or low == codes - 1 or (low is not None and high is not None and high - low == 1):
             break
-        if low is not None and high is not None:
-            first, second = low, high
-        elif len(known) > 1:
-            first, second = sorted(known, key=lambda known_code: abs(known_code - code))[:2]
-        else:
-            first = second = code
-        if first == second:
-            step = slope
-        else:
-            step = (math.log(known[second]) - math.log(known[first])) / (second - first)
-        guess = code if step >= 0 else round(first + (math.log(target) - math.log(known[first])) / step)
         floor = low + 1 if low is not None else 0
         ceiling = high - 1 if high is not None else codes - 1
+        shrinking = [known_code for known_code, value in known.items() if value > 0]
+        if low is not None and high is not None:
+            first, second = low, high
+        elif len(shrinking) > 1:
+            first, second = sorted(shrinking, key=lambda known_code: abs(known_code - code))[:2]
+        elif shrinking:
+            first = second = shrinking[0]
+        else:
+            first = second = None
+        if first is None or known[second] <= 0:
+            # No log line to follow: halve the way toward code 0, or into the bracket.
+            guess = (floor + ceiling) // 2 if low is not None else high // 2
+        else:
+            if first == second:
+                step = slope
+            else:
+                step = (math.log(known[second]) - math.log(known[first])) / (second - first)
+            guess = code if step >= 0 else round(first + (math.log(target) - math.log(known[first])) / step)
         code = min(max(guess, floor), ceiling)
         if code in known:
             raise MeasureError(f"alpha does not fall with the code: {sorted(known.items())}")

@@ -20,9 +20,9 @@ switches power the macro down between measurements.
 
 The ring and its injection gate are drawn as one array of 214 by 30 um (above, Metal1 blue,
 Metal2 purple, Metal3 orange, Metal4 teal), by three short Magic scripts with the kit's device
-generators: layout/tdc_shrink_cell.tcl draws the element (LINES_ELEMENT lines),
-layout/tdc_inject.tcl the injection gate (LINES_INJECT lines) and layout/tdc_ring.tcl the array
-(LINES_RING lines). The element is 9.4 by 15 um with its input and output on one Metal2 track
+generators: layout/tdc_shrink_cell.tcl draws the element (150 lines),
+layout/tdc_inject.tcl the injection gate (447 lines) and layout/tdc_ring.tcl the array
+(121 lines). The element is 9.4 by 15 um with its input and output on one Metal2 track
 at opposite edges, so neighbours abut and every stage drives the same wire. Row 2 is row 1
 turned round, so the rows share the vdd strap in the middle and the loop folds at the right
 end with one Metal4 hop; vbias and vss run on Metal2 rails along the outer edges. A dummy
@@ -33,8 +33,8 @@ layout/plot_layout.py).
 Each shrink element is a pair of identical inverters with a series NMOS tail. The first
 tail sits on vbias and slows the leading edge, and the second has its gate on vdd, so N
 and P strength cancel between the two edges at every corner. The second tail is narrower
-(23.2 um against 52 um), which builds in a stretch, so the trim works on a starved part of
-10 to 60 ps instead of trimming toward zero. The injection gate admits exactly one whole
+(23.2 um against 52 um), which builds in a stretch, so the codes run alpha from 51 to 64 ps
+at code 0 down to 0 to 13 ps at code 31 instead of trimming toward zero. The injection gate admits exactly one whole
 pulse for each arm: it opens only after pulse has been seen low with arm high, and arm
 low clears taken. It stretches the admitted pulse by a fixed amount, which keeps a 0.2 ns
 input clear of the width at which the ring drops a pulse, and then shortens it by dth
@@ -49,89 +49,104 @@ with the trim target at 22.5 ps.
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet). Unless a make target is named, they
-come from the last CI run (`.ci/run` on a fresh clone with an empty HOME, at the commit
-"CI's speed probe reads its CPU from the part's own start, ..."). "Spec" is the
-specification's limit, "plan" a budget of the design plan. Every run that gives N or feeds
-the model uses the same simulator settings (trap, reltol 1e-4, 10 ps maximum step, in
-benches/ring_settings.spice), chosen by the settings study in doc/failures.rst.
+Every ring figure below comes from the extracted ring (Magic's capacitance, fingers
+merged), with the header, DAC and lap detector from their schematics. Unless a make target
+is named, the figures come from the last CI run (`.ci/run` on a fresh clone with an empty
+HOME, at the commit "convert: alpha and the lap map's shrink points from laps 3 to 8 ...").
+"Spec" is the specification's limit, "plan" a budget of the design plan. Every run that
+gives N or feeds the model uses the same simulator settings (trap, reltol 1e-4, 10 ps
+maximum step, in benches/ring_settings.spice), chosen by the settings study in
+doc/failures.rst.
 
 | Figure | Spec | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_70C | ff_1p32V_0C | ff_1p32V_70C |
 |---|---|---|---|---|---|---|
-| trim code (convert) | | 19 | 10 | 10 | 24 | 23 |
-| N for 2 ns (convert) | 80 to 120 | 92 | 89 | 90 | 93 | 91 |
-| N for 1 ns, 0.2 ns (convert) | | 46, 7 | 43, 6 | 44, 6 | 46, 8 | 45, 8 |
-| LSB, ps (convert) | 17 to 25 | 21.7 | 21.7 | 21.7 | 21.3 | 21.7 |
-| 0.2 ns count off the two-point line (convert) | at most 3 | 2.2 | 0.2 | 1.2 | 0.4 | 0.2 |
-| model's count for 2 ns from short runs (convert) | | 92.9 | 88.8 | 91.6 | 93.3 | 92.1 |
-| model against transistors, % (convert) | at most 3 | 1.01 | 0.25 | 1.81 | 0.37 | 1.16 |
-| alpha at vbias at rest, as fitted, ps (convert) | | 22.11, 22.08 | 22.96, 22.93 | 22.58, 22.54 | 22.38, 22.34 | 22.61, 22.57 |
-| first-lap widening at 2, 1, 0.2 ns, ps (convert) | | 314, 259, 202 | 388, 325, 262 | 413, 349, 285 | 249, 204, 153 | 266, 219, 169 |
-| its departure at 0.2 ns from the line, ps (convert) | at most 5 (plan) | -13.5 | -11.9 | -12.4 | -14.6 | -13.6 |
-| T_off from the 0.2 ns short run, ps (convert) | at most 120 (plan) | 34 | 51 | 53 | 10 | 8 |
-| loop delay, ns (convert) | | 3.93 | 5.36 | 5.75 | 2.88 | 3.19 |
-| vbias peak to peak over the 2 ns conversion, uV (convert) | | 445 | 322 | 325 | 630 | 621 |
-| what vbias does to N, counts (convert) | at most 0.2 (plan) | 0.047 | 0.039 | 0.038 | 0.065 | 0.063 |
-| largest step in N between codes, % (trim_step) | at most 15 | 7.2 | 12.8 | 12.5 | 6.6 | 6.6 |
-| step across the 22.5 ps target, % (trim_step) | | 7.1 | 10.0 | 10.4 | 5.4 | 3.9 |
-| alpha at codes 0 and 31, ps (trim_step) | | 69.0, 9.0 | 53.9, -6.9 | 53.3, -7.8 | 76.1, 15.2 | 76.3, 14.2 |
-| reach of codes 0 and 31 from the target, sigma of alpha (trim_step) | | 8.7, 2.5 | 3.6, 3.4 | 3.5, 3.5 | 10.0, 1.4 | 10.1, 1.6 |
-| d(ln alpha)/d(vbias) at the trim point, 1/V (trim_step) | at most 20 (plan) | -13.1 | -19.2 | -18.3 | -11.6 | -9.1 |
-| widest pulse held for a lap at code 31, ns (ring_hold) | at least 2.2 | 3.0 | 3.0 | 3.0 | 2.3 | 2.6 |
+| trim code (convert) | | 19 | 13 | 12 | 21 | 19 |
+| N for 2 ns (convert) | 80 to 120 | 90 | 89 | 91 | 93 | 92 |
+| N for 1 ns, 0.2 ns (convert) | | 43, 6 | 42, 4 | 42, 4 | 45, 7 | 45, 7 |
+| LSB, ps (convert) | 17 to 25 | 21.3 | 21.3 | 20.4 | 20.8 | 21.3 |
+| 0.2 ns count off the two-point line (convert) | at most 3 | 0.6 | 0.4 | 1.2 | 0.4 | 0.4 |
+| model's count for 2 ns from short runs (convert) | | 91.0 | 90.0 | 93.2 | 92.9 | 92.8 |
+| model against transistors, % (convert) | at most 3 | 1.14 | 1.11 | 2.47 | 0.10 | 0.85 |
+| alpha at vbias at rest, as fitted, ps (convert) | | 22.31, 22.29 | 22.38, 22.37 | 21.84, 21.83 | 21.97, 21.94 | 21.95, 21.92 |
+| first-lap widening at 2, 1, 0.2 ns, ps (convert) | | 262, 213, 160 | 324, 265, 204 | 350, 292, 229 | 208, 167, 121 | 224, 182, 136 |
+| its departure at 0.2 ns from the line, ps (convert) | at most 5 (plan) | -13.8 | -14.1 | -16.4 | -13.2 | -12.1 |
+| T_off from the 0.2 ns short run, ps (convert) | at most 120 (plan) | 55 | 99 | 102 | 35 | 35 |
+| loop delay, ns (convert) | | 3.77 | 5.04 | 5.48 | 2.78 | 3.12 |
+| vbias peak to peak over the 2 ns conversion, uV (convert) | | 387 | 264 | 267 | 579 | 565 |
+| what vbias does to N, counts (convert) | at most 0.2 (plan) | 0.012 | 0.006 | 0.005 | 0.033 | 0.032 |
+| largest step in N between codes, % (trim_step) | at most 15 | 5.8 | 7.7 | 9.4 | 7.0 | 7.0 |
+| step across the 22.5 ps target, % (trim_step) | | 5.0 | 7.5 | 8.0 | 6.6 | 5.3 |
+| alpha at codes 0 and 31, ps (trim_step) | | 61.9, 11.6 | 53.0, 3.4 | 51.4, 0.2 | 64.4, 13.3 | 63.7, 11.4 |
+| reach of codes 0 and 31 from the target, sigma of alpha (trim_step) | | 7.4, 2.0 | 3.5, 2.2 | 3.3, 2.6 | 7.8, 1.7 | 7.7, 2.1 |
+| d(ln alpha)/d(vbias) at the trim point, 1/V (trim_step) | at most 20 (plan) | -10.0 | -13.8 | -14.2 | -14.2 | -10.1 |
+| widest pulse held for a lap at code 31, macro, ns (ring_hold) | at least 2.2 | 3.0 | 3.0 | 3.0 | 2.3 | 2.6 |
+| widest pulse held for a lap at code 31, drawn ring alone, ns (ring_hold of signoff/tdc_ring.toml) | at least 2.2 | 3.0 | 3.0 | 3.0 | 2.3 | 2.6 |
 | 2.6 ns pulse: loop locked, busy high (ring_hold) | | no, yes | no, yes | no, yes | yes, yes | no, yes |
-| pd release to ready, ns (wake) | at most 1000 | 634 | 796 | 763 | 715 | 771 |
-| dither s/alpha, smallest step, ps (dither, `make blocks-all`) | alpha/12 to alpha/4.5 (plan) | 0.141, 2.99 | 0.135, 2.83 | 0.147, 3.12 | 0.120, 2.31 | 0.116, 2.36 |
-| references' mean against level 4, LSB (dither, `make blocks-all`) | at most 0.05 (plan) | 0.003 | 0.002 | 0.003 | 0.011 | 0.002 |
-| admission cases failed of 4 (admission, `make blocks-all`) | | 0 | 0 | 0 | 0 | 0 |
-| random error estimate from .noise, LSB (`make edge-noise`) | at most 0.5 | 0.33 | 0.43 | 0.55 | 0.20 | 0.27 |
-| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 365 | 488 | 515 | 413 | 353 |
+| pd release to ready, ns (wake) | at most 1000 | 285 | 880 | 868 | 705 | 776 |
+| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 344 | 434 | 460 | 412 | 338 |
 
 | Figure | Spec | Result |
 |---|---|---|
-| energy of one 2 ns conversion at tt, arm to the end of the slot (energy) | at most 400 pJ | 371.7 pJ: macro 348.9, kit-cell counter 22.8 |
+| energy of one 2 ns conversion at tt, arm to the end of the slot (energy) | at most 400 pJ | 330 pJ: macro 307.7, kit-cell counter 22.3 |
 | power-down current at ff_1p32V_70C (sleep) | at most 30 nA (stretch 10) | 14.5 nA |
-| sigma of alpha from 300 element samples (`make element-sigma`) | | 5.35 ps at tt, 8.74 ps at ss_1p08V_70C |
-| alpha and the model's unrounded N for 2 ns at half the step, 5 ps, same code (`make half-step`) | within 1% (plan) | tt: 0.01%, 0.41%; ff_1p32V_0C: 0.34%, 0.36% |
-| seeded transient against the edge-noise estimate, transition part (`make noise-check`, first element) | | 0.98 at tt, 0.93 at ss_1p08V_70C |
+| drawn ring: DRC errors in the kit's KLayout deck, LVS (signoff/tdc_ring.toml) | 0, matched | 0, 318 devices and 12 ports match |
+| drawn ring: area, wiring capacitance (signoff/tdc_ring.toml) | | 6,426 um2, 1,015 fF |
 
-The dither and admission figures come from their decks on the present design outside CI
-(`make blocks` at tt and ss_1p08V_70C, and the same decks at the other three corners, as
-`make blocks-all` runs them); edge-noise, element-sigma, half-step and noise-check are from
-their make targets on the scaled element (noise-check on the first element), none of them
-in CI. Those outside CI ran before each pair of the element's edge fingers became one
-instance with m=2, which changes no device, node or noise source, and for which the kit
-scales the mismatch of threshold and mobility as for two fingers (only its 4 nm width
-mismatch is then shared by the pair, 0.15% of 2.6 um); they were not run again. The
-random error estimate misses 0.5 LSB at ss_1p08V_70C and
-the element's 0.42 budget at both ss corners after three recorded attempts, the first
+The sigma of alpha in the reach row (5.35 ps at tt and ff, 8.74 ps at the ss corners) is
+from `make element-sigma` on the schematic before the ring was drawn (300 element samples).
+These figures from make targets outside CI come from the schematic before the ring was
+drawn (edge devices at L 0.22 um, the second tail at 28.6 um, estimated wire loads) and
+were not run again on the drawn ring: dither s/alpha 0.116 to 0.147 with the references'
+mean within 0.011 LSB of level 4 and no admission case failed at any corner (`make
+blocks-all`); the random error estimate from .noise of 0.33 LSB at tt, 0.43 at
+ss_1p08V_0C and 0.55 at ss_1p08V_70C against the specification's 0.5 (`make edge-noise`);
+alpha and the model's N within 0.41% at half the step (`make half-step`); and the seeded
+transient within 0.93 to 0.98 of the edge-noise estimate (`make noise-check`). The element
+benches among them (edge_noise's chain, element_sigma, noise_check and the speed probe)
+now simulate the element's schematic without any wire, since the drawn wire exists only in
+the ring's extraction. The random error estimate misses 0.5 LSB at ss_1p08V_70C, the first
 lap's departure misses its plan budget at every corner after three recorded attempts, and
-codes 0 and 31 reach only 1.4 to 1.6 sigma below the target at the ff corners; each is on
-the pending list (see doc/failures.rst). vbias moves 322 to 630 uV peak to peak during a
-conversion, but each lap's mean against vbias at rest moves N by less than 0.07 counts,
-and the model takes alpha back to vbias at rest. ring_hold searches its grid of widths
-from 2.6 ns at code 31, so 3.0 means that the widest width of the grid was held. The
-planted fault (edge devices left at the symbol's default length) turns ring_hold into a
-miss, and `signoff run` reports it caught. After the finger pairs became m=2 instances
-the counts, alpha and the trim codes moved only within the simulator's own step error:
-N for 2 ns at tt went from 93 to 92 (alpha 22.20 to 22.11 ps at rest), which moved the
-0.2 ns count's distance from the two-point line at tt from 1.4 to 2.2 counts; every other
-count is the same.
+code 31 reaches only 1.7 to 2.1 sigma below the target at the ff corners; each is on the
+pending list (see doc/failures.rst). ring_hold searches its grid of widths from 2.6 ns at
+code 31, so 3.0 means that the widest width of the grid was held.
 
-The last CI run took 17 minutes 42 seconds of wall time and 104.9 CPU minutes on 8 cores,
-with at most 8 ngspice processes at once: 103.8 for `signoff run signoff/tdc.toml` (every
-bench at its corners and the planted fault), 0.6 for `make dac-spread`, 0.4 for the two
-speed probes and 0.1 for the build and the tests, so the schematic-level part took 104.4
-of its 120. CI runs a speed probe (a fixed 200 ns transient of eight elements) before and
-after the sign-off and prints its CPU seconds, because the machine's speed moves from hour
-to hour: the same short run of the macro took 26 CPU s alone at one hour and 40 to 46 s
-alone within the next. The probe took 12.0 and 13.0 CPU s in that run. The run before it,
-with the same figures, took 114.0 (schematic part 113.4, probe 19.0 and 13.3 CPU s). The first
-run on the same design, without the probe, took 140.8 CPU minutes (signoff run
-139.8) at an hour when the machine ran the same short run in 40 to 46 s, with its 2 ns
-conversions at 466 to 639 CPU s. Each pair of the element's edge fingers as one instance
-with m=2 took 434 instead of 562 transistors into every ring run, and the same short run
-of the macro 27% less CPU than with separate fingers, eight of each run side by side (36.1
-against 49.4 CPU s on average).
+Two planted faults are caught in CI. The edge devices drawn and netlisted at 0.13 um
+instead of 0.25 um (tests/faults/short_edge_devices.patch, in the layout script and the
+schematic alike, so LVS still matches) turn the macro's ring_hold into a miss, and a via
+stack left out at the fold (tests/faults/fold_via_missing.patch) fails LVS.
+
+What extraction moved. "sch" is convert on the present schematic (the drawn sizes, no
+wire; `signoff sim signoff/tdc.toml convert --schematic` at each corner, run once outside
+CI), "ext" the same bench on the extracted ring in the last CI run. The loop runs 8 to 10%
+faster on the extraction, because the kit's MOS models with `pre_layout=0` leave out more
+overlap and fringe capacitance than the drawn wire puts back. The element also shrinks
+more at each code there, so the trim lands 5 to 10 codes higher; which part of the
+extraction does that was not separated (taking out the tail nodes' wiring moved alpha at
+code 31 by only 0.8 ps at tt on the first extraction). Trimmed alpha, N and the entry figure stay close to the
+schematic's.
+
+| Figure, sch / ext | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_70C | ff_1p32V_0C | ff_1p32V_70C |
+|---|---|---|---|---|---|
+| trimmed code | 10 / 19 | 3 / 13 | 3 / 12 | 15 / 21 | 14 / 19 |
+| alpha at the trimmed code, ps | 22.91 / 22.31 | 22.02 / 22.38 | 21.18 / 21.84 | 22.07 / 21.97 | 22.12 / 21.95 |
+| loop delay, ns | 4.16 / 3.77 | 5.52 / 5.04 | 6.00 / 5.48 | 3.09 / 2.78 | 3.46 / 3.12 |
+| first lap's departure at 0.2 ns, ps | -12.0 / -13.8 | -13.4 / -14.1 | -17.2 / -16.4 | -12.4 / -13.2 | -11.2 / -12.1 |
+| N for 2 ns | 87 / 90 | 90 / 89 | 93 / 91 | 92 / 93 | 91 / 92 |
+
+The last CI run took 20 minutes 22 seconds of wall time and 116.7 CPU minutes on 8 cores:
+0.2 for the install and build (the drawn ring, its extraction and the finger merge
+included), 110.1 for `signoff run signoff/tdc.toml` (every bench at its corners on the
+extracted ring, and the planted circuit fault), 4.8 for `signoff run signoff/tdc_ring.toml`
+(DRC, LVS, the extraction, ring_hold_drawn at five corners and the layout fault), 0.9 for
+`make dac-spread`, 0.6 for the two speed probes and 0.0 for the tests. Against the plan's
+budgets that is 111.0 of 120 for the benches and their fault, 4.8 of 15 for the drawn ring,
+116.7 of 200 in all and 20 of 30 minutes. The speed probe took 17.5 and 15.7 CPU s, against
+12.0 and 13.0 in the last run before the ring was drawn (104.9 CPU minutes then), so the
+machine ran slower in this hour. The first CI run on the drawn ring, before convert's fit
+went to laps 3 to 8, took 22 minutes 24 seconds and 120.4 CPU minutes (113.9 for the tdc
+sign-off) and failed on model_agreement at ss_1p08V_0C. The longest single run is the 2 ns
+conversion at ss_1p08V_70C (460 CPU s, plan 600); measured alone before CI on the first
+extraction, it took 533 CPU s. CI did not sample the number of ngspice processes this time.
 
 ## Use
 
