@@ -233,7 +233,10 @@ plan by a second reader yet.
        and 18.9 minutes of wall time on 8 cores (probe 12.0 and 13.0, 19.0 and 13.3 CPU
        s); the first run after the change took 140.8 in an hour when the
        machine ran the same short run in 40 to 46 CPU s instead of 26 (design failures, where the
-       ring's CPU goes).
+       ring's CPU goes). On the extracted ring, two CI runs on the same netlists and decks
+       took 111.0 and 139.9 CPU minutes for this part (convert 90.3 in the second) with
+       every figure the same, so the part is over its 120 again and ci_budget is on the
+       pending list until the production trim on the model takes over the trim search.
    * - R27
      - convert's model took T_off from the whole-macro 0.2 ns count and predicted the 2 ns
        count from it, so model_agreement judged a fit, not a model.

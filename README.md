@@ -52,7 +52,9 @@ with the trim target at 22.5 ps.
 Every ring figure below comes from the extracted ring (Magic's capacitance, fingers
 merged), with the header, DAC and lap detector from their schematics. Unless a make target
 is named, the figures come from the last CI run (`.ci/run` on a fresh clone with an empty
-HOME, at the commit "convert: alpha and the lap map's shrink points from laps 3 to 8 ...").
+HOME, at the commit "What extraction moved, schematic against extracted at every corner
+..."; the run before it, at "convert: alpha and the lap map's shrink points from laps 3 to
+8 ...", gave every figure the same).
 "Spec" is the specification's limit, "plan" a budget of the design plan. Every run that
 gives N or feeds the model uses the same simulator settings (trap, reltol 1e-4, 10 ps
 maximum step, in benches/ring_settings.spice), chosen by the settings study in
@@ -83,7 +85,7 @@ doc/failures.rst.
 | widest pulse held for a lap at code 31, drawn ring alone, ns (ring_hold of signoff/tdc_ring.toml) | at least 2.2 | 3.0 | 3.0 | 3.0 | 2.3 | 2.6 |
 | 2.6 ns pulse: loop locked, busy high (ring_hold) | | no, yes | no, yes | no, yes | yes, yes | no, yes |
 | pd release to ready, ns (wake) | at most 1000 | 285 | 880 | 868 | 705 | 776 |
-| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 344 | 434 | 460 | 412 | 338 |
+| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 481 | 562 | 597 | 550 | 452 |
 
 | Figure | Spec | Result |
 |---|---|---|
@@ -133,20 +135,24 @@ schematic's.
 | first lap's departure at 0.2 ns, ps | -12.0 / -13.8 | -13.4 / -14.1 | -17.2 / -16.4 | -12.4 / -13.2 | -11.2 / -12.1 |
 | N for 2 ns | 87 / 90 | 90 / 89 | 93 / 91 | 92 / 93 | 91 / 92 |
 
-The last CI run took 20 minutes 22 seconds of wall time and 116.7 CPU minutes on 8 cores:
-0.2 for the install and build (the drawn ring, its extraction and the finger merge
-included), 110.1 for `signoff run signoff/tdc.toml` (every bench at its corners on the
-extracted ring, and the planted circuit fault), 4.8 for `signoff run signoff/tdc_ring.toml`
-(DRC, LVS, the extraction, ring_hold_drawn at five corners and the layout fault), 0.9 for
-`make dac-spread`, 0.6 for the two speed probes and 0.0 for the tests. Against the plan's
-budgets that is 111.0 of 120 for the benches and their fault, 4.8 of 15 for the drawn ring,
-116.7 of 200 in all and 20 of 30 minutes. The speed probe took 17.5 and 15.7 CPU s, against
-12.0 and 13.0 in the last run before the ring was drawn (104.9 CPU minutes then), so the
-machine ran slower in this hour. The first CI run on the drawn ring, before convert's fit
-went to laps 3 to 8, took 22 minutes 24 seconds and 120.4 CPU minutes (113.9 for the tdc
-sign-off) and failed on model_agreement at ss_1p08V_0C. The longest single run is the 2 ns
-conversion at ss_1p08V_70C (460 CPU s, plan 600); measured alone before CI on the first
-extraction, it took 533 CPU s. CI did not sample the number of ngspice processes this time.
+The last CI run took 24 minutes 48 seconds of wall time and 146.1 CPU minutes on 8 cores:
+0.3 for the install and build (the drawn ring, its extraction and the finger merge
+included), 139.2 for `signoff run signoff/tdc.toml` (every bench at its corners on the
+extracted ring, and the planted circuit fault; convert 90.3 of it), 5.4 for `signoff run
+signoff/tdc_ring.toml` (DRC, LVS, the extraction, ring_hold_drawn at five corners and the
+layout fault), 0.7 for `make dac-spread`, 0.5 for the two speed probes and 0.0 for the
+tests. Against the plan's budgets that is 139.9 of 120 for the benches and their fault (a
+miss, on the pending list as ci_budget), 5.4 of 15 for the drawn ring, 146.1 of 200 in all
+and 25 of 30 minutes. The run before it, on the same netlists and decks with every figure
+the same, took 20 minutes 22 seconds and 116.7 CPU minutes (110.1 for the tdc sign-off);
+its 2 ns conversions took 338 to 460 CPU s against 452 to 597 in the last run, while the
+speed probe, which runs alone, took 17.5 and 15.7 CPU s against 18.2 and 14.0, so the
+machine's speed under full load moved the part by about a quarter. The first CI run on the
+drawn ring, before convert's fit went to laps 3 to 8, took 22 minutes 24 seconds and 120.4
+CPU minutes and failed on model_agreement at ss_1p08V_0C. The longest single run is the
+2 ns conversion at ss_1p08V_70C: 597 CPU s in the last run, 460 in the one before (plan
+600). CI did not sample the number of ngspice processes; signoff's -j is the core count and
+convert and energy run one ngspice process at a time.
 
 ## Use
 
