@@ -7,10 +7,9 @@ admission: arm in mid-pulse, a pulse during a conversion, a pulse after the read
 * The counter's XSPICE devices would lower trtol to 1 for the whole deck.
 .option trtol=7 xtrtol=7
 
-* The deck cannot see the corner's name, so the trimmed code is picked from the supply:
-* 12 at 1.08 V (ss), 21 at 1.32 V (ff) and 19 otherwise (tt), as the convert bench's
-* search starts.
-.param code={vdd < 1.14 ? 12 : (vdd > 1.26 ? 21 : 19)}
+* The trimmed code of each supply, where convert's search starts
+.include benches/trimmed_code.spice
+.param code={trimmed_code}
 .param level=4
 
 .param width_second=0.3n

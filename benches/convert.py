@@ -297,11 +297,6 @@ def bench_setup(name, jobs, step_ps=None, options=""):
     return setup
 
 
-def start_code(vdd):
-    """The code that trims the drawn ring at this supply, where the search starts."""
-    return 12 if vdd < 1.14 else 21 if vdd > 1.26 else 19
-
-
 def rest_level(found, pulse_ns):
     """vbias at rest, just before the pulse enters."""
     return float(np.interp((pulse_ns - REST_BEFORE_NS) * 1e-9, found.waves["time"], found.waves["vbias"]))
@@ -359,7 +354,7 @@ def search(setup):
 
     # Starting from the code that trims the drawn ring at this supply saves runs at the
     # slow and fast corners; the search converges from any start (tests/test_tdc_measure.py).
-    code, _ = measure.search_code(alpha_ps, start=start_code(setup.vdd))
+    code, _ = measure.search_code(alpha_ps, start=measure.trimmed_code(setup.vdd))
     if len(tried) < 2:
         # The search stopped at an end of the range; the gain needs a neighbour.
         alpha_ps(code + 1 if code < 31 else code - 1)
@@ -479,7 +474,7 @@ def main():
     parser.add_argument("--code", type=int, help="trim code of --short-only (default: the supply's trimmed code)")
     options = parser.parse_args()
     if options.short_only:
-        short_only(options.code if options.code is not None else start_code(float(os.environ["SIGNOFF_VDD"])))
+        short_only(options.code if options.code is not None else measure.trimmed_code(float(os.environ["SIGNOFF_VDD"])))
         return
     setup = bench_setup("convert", options.jobs)
     if options.half_step:

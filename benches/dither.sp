@@ -4,9 +4,9 @@ dither: one-lap widths of a 1 ns pulse at dither levels 0 to 8, and alpha at lev
 .include benches/ring_settings.spice
 .option klu
 
-* The deck cannot see the corner's name, so it takes the trimmed code of each
-* supply where the convert bench's search starts (19 at 1.2 V, 12 at 1.08 V, 21 at 1.32 V).
-.param code={vdd < 1.14 ? 12 : (vdd > 1.26 ? 21 : 19)} level=0
+* The trimmed code of each supply, where convert's search starts
+.include benches/trimmed_code.spice
+.param code={trimmed_code} level=0
 .csparam half={vdd/2}
 * one and two laps at the trimmed code, from the supply (loop delay about 3.9 ns at 1.2 V)
 .param delay={vdd < 1.14 ? 6.3n : (vdd > 1.26 ? 3.4n : 4.1n)}

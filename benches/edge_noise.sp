@@ -12,8 +12,9 @@ edge noise: random width error of the ring from .noise, at the trimmed code
 * the chain's elements are the schematic, without the wire that the drawn ring gives them
 .include build/netlist/tdc_shrink_cell.spice
 
-* Trimmed code of each supply from the convert bench, as in the wake deck
-.param code={vdd < 1.14 ? 12 : (vdd > 1.26 ? 21 : 19)} level=4
+* The trimmed code of each supply, where convert's search starts
+.include benches/trimmed_code.spice
+.param code={trimmed_code} level=4
 * Loop delay at the trimmed code, rounded up (3.9 ns at 1.2 V, 5.4 to 5.7 ns at 1.08 V,
 * 2.9 to 3.2 ns at 1.32 V in convert)
 .param delay={vdd < 1.14 ? 5.9n : (vdd > 1.26 ? 3.4n : 4.1n)}

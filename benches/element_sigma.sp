@@ -9,7 +9,8 @@ element sigma: width lost in one shrink element at the trimmed code, for mismatc
 vsupply vdd 0 {vdd}
 
 * reference network and bias DAC at the trimmed code of each supply, as in the other decks
-.param code={vdd < 1.14 ? 12 : (vdd > 1.26 ? 21 : 19)}
+.include benches/trimmed_code.spice
+.param code={trimmed_code}
 iiref iref 0 10u
 rref iref 0 1meg
 cref iref 0 5p

@@ -76,7 +76,7 @@ def main():
     setup = convert.bench_setup("energy", 1)
     # The code that trims the drawn ring at this supply (convert's search picks it in CI and
     # prints it), as in the wake, dither and admission decks; the run needs no search of its own.
-    code = convert.start_code(setup.vdd)
+    code = measure.trimmed_code(setup.vdd)
 
     # The run goes on past busy's fall to the end of the slot. Its stop time only caps it, so
     # it takes the lowest alpha that a trim accepts and the slowest loop of any corner.

@@ -56,12 +56,6 @@ PROBE_OHMS = 1e3
 PROBE_FARADS = 20e-15
 
 
-
-def trim_code(vdd):
-    """The code that trims the drawn ring at this supply, as the other decks take it."""
-    return 12 if vdd < 1.14 else 21 if vdd > 1.26 else 19
-
-
 # Element netlist
 
 @dataclass
@@ -226,7 +220,7 @@ def code_sources(code, vdd):
 
 def bias(cell, vdd, chain_elements):
     """Supply, reference, the DAC at the trimmed code, and tails that bring vbias's load to a ring's."""
-    code = trim_code(vdd)
+    code = measure.trimmed_code(vdd)
     lines = ["* supply, reference with its 1 Mohm and 5 pF, DAC at the trimmed code", f"vsupply vdd 0 {vdd:g}",
              "iiref iref 0 10u", "rref iref 0 1meg", "cref iref 0 5p", *code_sources(code, vdd),
              "xdac iref trim4 trim3 trim2 trim1 trim0 vbias vdd 0 tdc_bias_dac", "",

@@ -5,7 +5,8 @@ ring alpha: width lost a lap at a fixed trim code, laps 3 to 7
 
 * At the trimmed code of each supply, mismatch samples show the spread that the trim
 * must take up.
-.param code={vdd < 1.14 ? 12 : (vdd > 1.26 ? 21 : 19)} level=4
+.include benches/trimmed_code.spice
+.param code={trimmed_code} level=4
 .include benches/macro_fixture.spice
 vpulse pulse_source 0 pwl(0 0 8n 0 8.05n {vdd} 10n {vdd} 10.05n 0)
 rpulse pulse_source pulse 50

@@ -21,14 +21,12 @@ rpulse pulse_source pulse 50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.loop) v(busy)
+set probe = "v(xdut.loop)"
+save $probe v(busy)
 set overrange_locked = -1
 set overrange_busy_high = -1
 
-* A search on the grid 2.0, 2.2, 2.3, 2.4, 2.6 and 3.0 ns. Holding is monotonic in
-* width, so a held width sends the search up and any other width sends it down.
-* 2.6 ns goes first because it is also the over-range case, and 2.0 ns next because
-* a ring that loses 2.6 ns often loses every width.
+* The search of benches/hold_step.ctl, from 2.6 ns, which is also the over-range case
 set w = "2.6"
 repeat 4
   alterparam width = $w
@@ -37,28 +35,6 @@ repeat 4
   wrdata hold_{$w}.txt v(xdut.loop) v(busy)
   meas tran lowest min v(xdut.loop) from=$&tlast to=$&tend
   meas tran busy_end find v(busy) at=$&tend
-
-  * Held, as ring_hold.py judges it: the first four crossings after the pulse
-  * starts rise, fall, rise and fall, and the second lap is over half the width.
-  let last = length(time) - 1
-  let before = v(xdut.loop)[0,last-1]
-  let after = v(xdut.loop)[1,last]
-  let t0 = time[0,last-1]
-  let t1 = time[1,last]
-  let cross = t0 + (half - before) * (t1 - t0) / (after - before + (after eq before))
-  let late = cross gt start
-  let rise = late * (before le half) * (after gt half)
-  let fall = late * (before gt half) * (after le half)
-  let position = vector(last) + 1
-  let rises = floor(avg(rise) * position + 0.5)
-  let falls = floor(avg(fall) * position + 0.5)
-  let rise1 = vecmax(cross * rise * (rises eq 1))
-  let fall1 = vecmax(cross * fall * (falls eq 1))
-  let rise2 = vecmax(cross * rise * (rises eq 2))
-  let fall2 = vecmax(cross * fall * (falls eq 2))
-  let held = (vecmax(rises) ge 2) * (vecmax(falls) ge 2) * (rise1 lt fall1) * (fall1 lt rise2) * (rise2 lt fall2)
-  let held = held * ((fall2 - rise2) gt ($w * 0.5n))
-  echo "hold_verdict $w $&held"
 
   * A locked loop must leave busy high
   if $w = 2.6
@@ -72,29 +48,7 @@ repeat 4
     end
   end
 
-  set next = "0"
-  if held > 0.5
-    if $w = 2.6
-      set next = "3.0"
-    end
-    if $w = 2.0
-      set next = "2.3"
-    end
-    if $w = 2.3
-      set next = "2.4"
-    end
-  else
-    if $w = 2.6
-      set next = "2.0"
-    end
-    if $w = 2.3
-      set next = "2.2"
-    end
-  end
-  if $next = 0
-    break
-  end
-  set w = "$next"
+.include benches/hold_step.ctl
 end
 echo "overrange_locked = $overrange_locked"
 echo "overrange_busy_high = $overrange_busy_high"

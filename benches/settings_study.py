@@ -21,7 +21,7 @@ SETTINGS = [("gear", 1e-4, 10), ("gear", 1e-4, 5), ("gear", 1e-4, 2.5),
 def study(method, reltol, step_ps, jobs):
     name = f"{method}_{reltol:g}_{step_ps:g}ps".replace(".", "p")
     setup = convert.bench_setup(name, jobs, step_ps, f"method={method} reltol={reltol:g}")
-    code = convert.start_code(setup.vdd)
+    code = measure.trimmed_code(setup.vdd)
     widest_run = convert.short_run(setup, code, "2ns")
     widest = convert.result(setup, widest_run)
     gain, cpu_gain = convert.neighbour_gain(setup, code, widest)

@@ -11,7 +11,8 @@ trim step: alpha of the ring at codes 0 and 31 and across the window of N, laps 
 .param delay={vdd < 1.14 ? 6.1n : (vdd > 1.26 ? 3.5n : 4.1n)}
 .csparam stop={2.5n + 2.1*delay + 1.5n}
 * The walk starts at the trimmed code of each supply, as in wake.
-.csparam start={vdd < 1.14 ? 12 : (vdd > 1.26 ? 21 : 19)}
+.include benches/trimmed_code.spice
+.csparam start={trimmed_code}
 .include benches/macro_fixture.spice
 vpulse pulse_source 0 pwl(0 0 2.5n 0 2.55n {vdd} 3.5n {vdd} 3.55n 0)
 rpulse pulse_source pulse 50

@@ -3,9 +3,9 @@ wake: pd released at 50 ns from a settled power-down, reference switched on by t
 .include spice/tdc_macro.spice
 .include build/netlist/lap_counter_cells.spice
 .option klu
-* The deck cannot see the corner's name, so it takes the trimmed code of each
-* supply where the convert bench's search starts (19 at 1.2 V, 12 at 1.08 V, 21 at 1.32 V).
-.param code={vdd < 1.14 ? 12 : (vdd > 1.26 ? 21 : 19)} level=4
+* The trimmed code of each supply, where convert's search starts
+.include benches/trimmed_code.spice
+.param code={trimmed_code} level=4
 
 * supply
 vsupply VDD 0 {vdd}

@@ -184,6 +184,17 @@ class Model(unittest.TestCase):
             measure.lsb_ps(45, 90)
 
 
+class TrimmedCode(unittest.TestCase):
+    def test_codes_by_supply(self):
+        self.assertEqual(measure.trimmed_code(1.2), 19)
+        self.assertEqual(measure.trimmed_code(1.08), 12)
+        self.assertEqual(measure.trimmed_code(1.32), 21)
+
+    def test_garbled_line_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.trimmed_code(1.2, CASES / "trimmed_code_garbled.spice")
+
+
 class Trim(unittest.TestCase):
     @staticmethod
     def table(codes=32, top=45.0, bottom=15.0):

@@ -27,10 +27,10 @@ def entry_departure(entries):
     return float(entries["0p2ns"] - (entries["1ns"] - 0.8 * (entries["2ns"] - entries["1ns"])))
 
 
-def shrink_points(widths, first=SETTLED_LAP, laps=FIT_LAPS[1] - FIT_LAPS[0] + 1):
-    """(mean width, width lost a lap) over up to laps settled laps of one run, by least squares."""
+def shrink_points(widths, laps=FIT_LAPS):
+    """(mean width, width lost a lap) over the fit laps of one run (up to the last measured), by least squares."""
     widths = np.asarray(widths, float)
-    last = min(len(widths), first - 1 + laps)
+    first, last = laps[0], min(len(widths), laps[1])
     if last - first + 1 < 2:
         raise MeasureError(f"a shrink point needs laps {first} and {first + 1}, only {len(widths)} measured")
     lap = np.arange(first, last + 1)

@@ -1,6 +1,7 @@
 """Waveform measurements of the pulse-shrinking TDC: lap widths, counts, the shrink model and the trim search."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -18,6 +19,20 @@ STEP_WINDOW = (75, 125)
 
 class MeasureError(ValueError):
     pass
+
+
+TRIMMED_CODE_DECK = Path(__file__).resolve().parent.parent / "benches" / "trimmed_code.spice"
+
+
+def trimmed_code(vdd, deck=TRIMMED_CODE_DECK):
+    """The code that trims the drawn ring at this supply, from the one line that the decks
+    include (benches/trimmed_code.spice), so that decks and Python benches share it."""
+    found = re.search(r"^\.param trimmed_code=\{vdd < ([0-9.]+) \? (\d+) : \(vdd > ([0-9.]+) \? (\d+) : (\d+)\)\}\s*$",
+                      Path(deck).read_text(), re.MULTILINE)
+    if not found:
+        raise MeasureError(f"{deck}: no line .param trimmed_code={{vdd < V ? CODE : (vdd > V ? CODE : CODE)}}")
+    low_vdd, low_code, high_vdd, high_code, code = found.groups()
+    return int(low_code) if vdd < float(low_vdd) else int(high_code) if vdd > float(high_vdd) else int(code)
 
 
 # Waveform files
