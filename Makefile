@@ -30,7 +30,7 @@ RING_GDS := $(BUILD)/gds/tdc_ring.gds
 RING_EXTRACTED := $(BUILD)/extracted/tdc_ring_merged.spice
 layout: $(RING_GDS) $(RING_EXTRACTED) doc/tdc_ring_layout.png
 
-$(RING_GDS): layout/tdc_ring.tcl layout/tdc_shrink_cell.tcl layout/tdc_inject.tcl layout/extblock.py
+$(RING_GDS): layout/tdc_ring.tcl layout/tdc_shrink_cell.tcl layout/tdc_inject.tcl layout/draw.tcl layout/extblock.py
 	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout $(@D)
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/tdc_ring.tcl) < /dev/null > magic.log 2>&1
 	@test -s $(BUILD)/layout/tdc_ring.gds || { tail -20 $(BUILD)/layout/magic.log; echo "Magic wrote no tdc_ring.gds"; exit 1; }

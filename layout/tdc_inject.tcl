@@ -1,5 +1,8 @@
 # Injection gate of the shrink ring, hand placed and hand routed
 
+# rect and cut
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 namespace eval inject {
     variable device
     variable stdcell
@@ -16,15 +19,6 @@ namespace eval inject {
         nand2_1 {A {1.435 1.685} B {0.475 1.685} Y {0.96 2.20}}
         buf_1   {A {0.48 2.095} X {1.45 2.60}}
     }
-}
-
-proc inject::rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc inject::cut {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 # Device placed by the centre of its diffusion; gates contacted on top

@@ -1,18 +1,10 @@
 # Shrink element: one unit of the ring array, in on the left and out on the right at one height
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 proc mos {name type x y args} {
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::$type $name {*}$args guard 0 viasrc 0 viadrn 0 viagate 0 doports 0
-}
-
-# a via of cut width centred on a point
-proc cut {layer xc yc {height 0.2}} {
-    rect $layer [expr {$xc - 0.1}] [expr {$yc - $height / 2}] [expr {$xc + 0.1}] [expr {$yc + $height / 2}]
 }
 
 # via1 on each 0.26 um source or drain strip

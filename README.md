@@ -20,9 +20,9 @@ switches power the macro down between measurements.
 
 The ring and its injection gate are drawn as one array of 214 by 30 um (above, Metal1 blue,
 Metal2 purple, Metal3 orange, Metal4 teal), by three short Magic scripts with the kit's device
-generators: layout/tdc_shrink_cell.tcl draws the element (150 lines),
-layout/tdc_inject.tcl the injection gate (447 lines) and layout/tdc_ring.tcl the array
-(121 lines). The element is 9.4 by 15 um with its input and output on one Metal2 track
+generators: layout/tdc_shrink_cell.tcl draws the element (142 lines), layout/tdc_inject.tcl
+the injection gate (441 lines) and layout/tdc_ring.tcl the array (121 lines); the first two
+share a rectangle and a via from layout/draw.tcl (11 lines). The element is 9.4 by 15 um with its input and output on one Metal2 track
 at opposite edges, so neighbours abut and every stage drives the same wire. Row 2 is row 1
 turned round, so the rows share the vdd strap in the middle and the loop folds at the right
 end with one Metal4 hop; vbias and vss run on Metal2 rails along the outer edges. A dummy
