@@ -233,10 +233,12 @@ plan by a second reader yet.
        and 18.9 minutes of wall time on 8 cores (probe 12.0 and 13.0, 19.0 and 13.3 CPU
        s); the first run after the change took 140.8 in an hour when the
        machine ran the same short run in 40 to 46 CPU s instead of 26 (design failures, where the
-       ring's CPU goes). On the extracted ring, two CI runs on the same netlists and decks
-       took 111.0 and 139.9 CPU minutes for this part (convert 90.3 in the second) with
-       every figure the same, so the part is over its 120 again and ci_budget is on the
-       pending list until the production trim on the model takes over the trim search.
+       ring's CPU goes). On the extracted ring, three CI runs on the same netlists took 111.0,
+       139.9 and 118.1 CPU minutes for this part (convert 90.3 in the second, 76.8 in the
+       third) with every figure the same, and at most 8 ngspice processes at once in the
+       third. The last is within the 120 but with little margin against the machine's
+       speed, so the production trim on the model should take over the trim search
+       before the model and spread parts are added.
    * - R27
      - convert's model took T_off from the whole-macro 0.2 ns count and predicted the 2 ns
        count from it, so model_agreement judged a fit, not a model.

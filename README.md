@@ -52,9 +52,9 @@ with the trim target at 22.5 ps.
 Every ring figure below comes from the extracted ring (Magic's capacitance, fingers
 merged), with the header, DAC and lap detector from their schematics. Unless a make target
 is named, the figures come from the last CI run (`.ci/run` on a fresh clone with an empty
-HOME, at the commit "What extraction moved, schematic against extracted at every corner
-..."; the run before it, at "convert: alpha and the lap map's shrink points from laps 3 to
-8 ...", gave every figure the same).
+HOME, at the commit "Layout: the element's and the injection gate's scripts share one
+rectangle and one via ..."; the two runs before it, on the same netlists, gave every figure
+the same).
 "Spec" is the specification's limit, "plan" a budget of the design plan. Every run that
 gives N or feeds the model uses the same simulator settings (trap, reltol 1e-4, 10 ps
 maximum step, in benches/ring_settings.spice), chosen by the settings study in
@@ -85,7 +85,7 @@ doc/failures.rst.
 | widest pulse held for a lap at code 31, drawn ring alone, ns (ring_hold of signoff/tdc_ring.toml) | at least 2.2 | 3.0 | 3.0 | 3.0 | 2.3 | 2.6 |
 | 2.6 ns pulse: loop locked, busy high (ring_hold) | | no, yes | no, yes | no, yes | yes, yes | no, yes |
 | pd release to ready, ns (wake) | at most 1000 | 285 | 880 | 868 | 705 | 776 |
-| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 481 | 562 | 597 | 550 | 452 |
+| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 372 | 484 | 518 | 473 | 400 |
 
 | Figure | Spec | Result |
 |---|---|---|
@@ -135,24 +135,23 @@ schematic's.
 | first lap's departure at 0.2 ns, ps | -12.0 / -13.8 | -13.4 / -14.1 | -17.2 / -16.4 | -12.4 / -13.2 | -11.2 / -12.1 |
 | N for 2 ns | 87 / 90 | 90 / 89 | 93 / 91 | 92 / 93 | 91 / 92 |
 
-The last CI run took 24 minutes 48 seconds of wall time and 146.1 CPU minutes on 8 cores:
-0.3 for the install and build (the drawn ring, its extraction and the finger merge
-included), 139.2 for `signoff run signoff/tdc.toml` (every bench at its corners on the
-extracted ring, and the planted circuit fault; convert 90.3 of it), 5.4 for `signoff run
+The last CI run took 21 minutes 5 seconds of wall time and 123.1 CPU minutes on 8 cores:
+0.2 for the install and build (the drawn ring, its extraction and the finger merge
+included), 117.4 for `signoff run signoff/tdc.toml` (every bench at its corners on the
+extracted ring, and the planted circuit fault; convert 76.8 of it), 4.3 for `signoff run
 signoff/tdc_ring.toml` (DRC, LVS, the extraction, ring_hold_drawn at five corners and the
-layout fault), 0.7 for `make dac-spread`, 0.5 for the two speed probes and 0.0 for the
-tests. Against the plan's budgets that is 139.9 of 120 for the benches and their fault (a
-miss, on the pending list as ci_budget), 5.4 of 15 for the drawn ring, 146.1 of 200 in all
-and 25 of 30 minutes. The run before it, on the same netlists and decks with every figure
-the same, took 20 minutes 22 seconds and 116.7 CPU minutes (110.1 for the tdc sign-off);
-its 2 ns conversions took 338 to 460 CPU s against 452 to 597 in the last run, while the
-speed probe, which runs alone, took 17.5 and 15.7 CPU s against 18.2 and 14.0, so the
-machine's speed under full load moved the part by about a quarter. The first CI run on the
-drawn ring, before convert's fit went to laps 3 to 8, took 22 minutes 24 seconds and 120.4
-CPU minutes and failed on model_agreement at ss_1p08V_0C. The longest single run is the
-2 ns conversion at ss_1p08V_70C: 597 CPU s in the last run, 460 in the one before (plan
-600). CI did not sample the number of ngspice processes; signoff's -j is the core count and
-convert and energy run one ngspice process at a time.
+layout fault), 0.7 for `make dac-spread`, 0.4 for the two speed probes and 0.0 for the
+tests. Against the plan's budgets that is 118.1 of 120 for the benches and their fault, 4.3
+of 15 for the drawn ring, 123.1 of 200 in all and 21 of 30 minutes; the model, spread and
+logic parts are not built yet. A sampler of the process list every 2 s saw at most 8
+ngspice processes at once, the core count. The two runs before it, on the same netlists
+with every figure the same, took 146.1 and 116.7 CPU minutes (139.2 and 110.1 for the tdc
+sign-off); the 2 ns conversions took 452 to 597 CPU s in the slower one against 372 to 518
+in the last, so the machine's speed under full load moves this part by about a quarter,
+and its margin under the 120 is small. The first CI run on the drawn ring, before
+convert's fit went to laps 3 to 8, failed on model_agreement at ss_1p08V_0C. The longest
+single run is the 2 ns conversion at ss_1p08V_70C: 518 CPU s in the last run and 597 in
+the slowest (plan 600).
 
 ## Use
 
