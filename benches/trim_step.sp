@@ -10,15 +10,15 @@ trim step: alpha of the ring at codes 0 and 31 and across the window of N, laps 
 * about 4 ns at 1.2 V).
 .param delay={vdd < 1.14 ? 6.1n : (vdd > 1.26 ? 3.5n : 4.1n)}
 .csparam stop={2.5n + 2.1*delay + 1.5n}
-* The walk starts at the trimmed code of each supply, as in wake.
-.include benches/trimmed_code.spice
-.csparam start={trimmed_code}
 .include benches/macro_fixture.spice
 vpulse pulse_source 0 pwl(0 0 2.5n 0 2.55n {vdd} 3.5n {vdd} 3.55n 0)
 rpulse pulse_source pulse 50
 
-* The ends first, then down from the start code until N = 2000 ps / alpha falls below 75,
+* The ends first, then down from a start code until N = 2000 ps / alpha falls below 75,
 * then up from it until N passes 125 or the ring stretches. A code already run is reused.
+* The start is where the chord between the ends crosses the 22.5 ps target, which lies
+* inside the window on the schematic ring and on the extraction alike, so every code that
+* the walk runs is one that the step needs, whichever view the deck is handed.
 .control
 save v(xdut.loop) v(xdut.vbias)
 let alpha_high = 2000 / 75
@@ -28,6 +28,9 @@ let ran = vector(32) * 0
 let runs = 0
 let next = 0
 let phase = 0
+* Made before the first run, so that it lives in the constant plot and not in a run's
+* plot, which the next run replaces
+let start = 0
 
 repeat 40
   set code = "$&next"
@@ -71,6 +74,15 @@ repeat 40
     let phase = 1
   else
     if phase eq 1
+      if alpha[0] > alpha[31]
+        let start = floor(31 * (alpha[0] - 22.5) / (alpha[0] - alpha[31]) + 0.5)
+      end
+      if start < 0
+        let start = 0
+      end
+      if start > 31
+        let start = 31
+      end
       let next = start
       let phase = 2
     else
