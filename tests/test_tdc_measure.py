@@ -186,9 +186,9 @@ class Model(unittest.TestCase):
 
 class TrimmedCode(unittest.TestCase):
     def test_codes_by_supply(self):
-        self.assertEqual(measure.trimmed_code(1.2), 19)
-        self.assertEqual(measure.trimmed_code(1.08), 12)
-        self.assertEqual(measure.trimmed_code(1.32), 21)
+        self.assertEqual(measure.trimmed_code(1.2), 18)
+        self.assertEqual(measure.trimmed_code(1.08), 15)
+        self.assertEqual(measure.trimmed_code(1.32), 10)
 
     def test_garbled_line_fails(self):
         with self.assertRaises(measure.MeasureError):

@@ -4,9 +4,10 @@ import json
 import sys
 
 P = dict(
-    unit_w=0.7, unit_l=4.0,        # unit PMOS source
-    base_units=23,                 # base current as a count of units
-    ref_fingers=79,                # reference diode, in unit fingers
+    unit_w=0.5, unit_l=4.0,        # unit PMOS source
+    base_units=19,                 # base current as a count of units
+    ref_fingers=98,                # reference diode, in unit fingers
+    pullup_w=0.5, pullup_l=480.0,  # rppd from vdd_bias into the diode
     switch_w=1.0, switch_l=0.13,
     diode_w=1.2, diode_stack=8,    # output diode: stack of L 0.13u devices
     degen_l=29.0, degen_w=0.5,     # source degeneration rppd
@@ -15,21 +16,24 @@ P = dict(
     node_cap_w=0.0, node_cap_l=5.0, node_cap_ng=1,
     inv_wn=0.3, inv_wp=0.45,
     text=dict(
-        ref="79 fingers of the unit: 0.135 uA a unit from the 10.7 uA reference branch, 54 units",
-        ref2="and 18 uA in all at code 31 with the base",
-        unit="0.7u/4u at 0.135 uA: less noise current than weak inversion, and 0.1 V of drain",
-        unit2="headroom holds the top codes at ss. Base of 23 units puts the ss trim point near code 10, where a step is 1/33 of the current (under 15% in N)",
+        ref="98 fingers of the unit on the 10.7 uA reference branch: about 0.1 uA a unit (0.094 in dac_spread at tt), 50 units",
+        ref2="and 17.6 uA in all with the reference and the pull-up at tt",
+        unit="0.5u/4u at 0.1 uA: less noise current than weak inversion, and 0.1 V of drain",
+        unit2="headroom holds the top codes at ss. A unit of about 1/31 of the diode current at the schematic ring's ss trim point keeps a step under 14% in N there",
+        pullup="about 244 kOhm from vdd_bias: about 1.2 uA at ss_1p08V_70C, 1.7 at tt and 2.6 at ff_1p32V_0C, so vbias follows",
+        pullup2="the supply's part of alpha (the second tail's gate is on vdd) and offsets the diode's pull of the process: the schematic ring's ss trim point and the extracted ring's ff one are 1.1 uA apart, not 2.4",
+        pullup3="without it, a unit that keeps the ss step under 15% leaves code 31 short of the target at ff",
         switch="each group always conducts, into the diode or to vss; 1u/0.13u drops a few mV at 2.8 uA",
         inverter="trim_b from small inverters on vdd_bias; the dump switch takes the trim pin itself",
         diode="eight 1.2u/0.13u in series with one gate: the ring tails' kind and length,",
         diode2="at the density that puts code 0 near 0.67 V at tt",
         diode3="1.25 um2 of gate in all keeps the diode's own offset near 3.5 mV",
-        degen="about 15 kOhm: vbias 0.67 to 0.88 V for a current ratio of 2.9 (dac_spread, tt_1p20V_27C, schematic)",
+        degen="about 15 kOhm: vbias 0.72 to 0.83 V over the codes for a current ratio of 1.73 with the pull-up (dac_spread, tt_1p20V_27C, schematic)",
         degen2="more widens vbias but raises the output resistance, and with it the wake time and the noise",
         filter="2 kOhm only: the diode's own 25 kOhm or so with Mcap and the ring's 4 pF set the pole,",
         filter2="and a larger R would add its own noise for the same filtering",
-        cap="about 0.5 pF, since the ring's 52 um tails already hold vbias: 87 uV rms at code 15 (dac_noise, tt),",
-        cap2="and the macro ready in 796 ns at ss_1p08V_0C (wake), both schematic; 1.3 pF took 1043 ns",
+        cap="about 0.5 pF, since the ring's 52 um tails already hold vbias: 69 uV rms at code 15 (dac_noise, tt, schematic),",
+        cap2="and the macro ready in 804 ns at ss_1p08V_0C (wake, extracted ring); 1.3 pF took 1043 ns on an earlier DAC",
     ),
 )
 if len(sys.argv) > 1:
@@ -167,6 +171,10 @@ text(dx + 120, dy + 40, T.get("diode3", ""))
 rppd(dx + 20, dy + 80 * n + 40, "degen", "vss", P["degen_w"], P["degen_l"], "Rdegen")
 text(dx + 120, dy + 80 * n + 30, T.get("degen", ""))
 text(dx + 120, dy + 80 * n + 50, T.get("degen2", ""))
+rppd(dx + 20, dy - 120, "vdd_bias", "diode", P["pullup_w"], P["pullup_l"], "Rpullup")
+text(dx + 120, dy - 140, T.get("pullup", ""))
+text(dx + 120, dy - 120, T.get("pullup2", ""))
+text(dx + 120, dy - 100, T.get("pullup3", ""))
 
 # filter
 fx, fy = 3700, -340
