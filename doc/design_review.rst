@@ -199,13 +199,10 @@ plan by a second reader yet.
      - One DAC step moves N by 18.7 and 19.9% at the ss corners, and a reach of 4 sigma
        and a 15% step cannot both fit in five binary bits as the DAC is sized.
      - serious
-     - Base and unit to be sized on the measured alpha(code) at ss; the reach is judged by
-       the spread bench.
-     - trim_step after the DAC was sized again (23 base units of 0.135 uA) on the scaled
-       element's alpha(vbias): 7.3% at tt, 12.7 and 12.5% at the ss corners, 7.1 and 6.6% at
-       ff (schematic), met. Codes 0 and 31 reach 3.5 sigma each way at ss_1p08V_70C, but
-       only 1.4 to 1.6 sigma below the target at ff (design failures), which the spread
-       bench (not built yet) must judge.
+     - Base and unit sized on the schematic ring's alpha(code) at ss, with a pull-up from
+       vdd_bias into the diode.
+     - signoff/tdc_schematic.toml in CI: 6.0 to 13.5%, met; code 31 reaches 1.4 to 2.5
+       sigma below target (extracted).
    * - R25
      - The maximum step moves N: gear at 5 ps counted 94 for 2 ns at tt against 96 at
        10 ps.

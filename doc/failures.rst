@@ -442,9 +442,9 @@ ss, so a third of the range was wasted there.
 The DAC was sized again on the scaled element's measured alpha(vbias) at every corner
 (the ring with vbias forced, laps 1 and 2 of a 1 ns pulse, twelve points from 0.6 to
 1.0 V) and the diode's vbias against its current, so that the steps could be worked out
-for any base and unit before a DAC run. The base is now 23 units of 0.135 uA (79 fingers
-on the reference diode), so the ss trim point sits near code 10, where a step is 1/33 of
-the current, and code 31 carries 7.3 uA. trim_step on the new DAC (schematic, trap at
+for any base and unit before a DAC run. The base became 23 units of 0.135 uA (79 fingers
+on the reference diode), so the ss trim point sat near code 10, where a step is 1/33 of
+the current, and code 31 carried 7.3 uA. trim_step on the new DAC (schematic, trap at
 10 ps):
 
 +-----------------------------------+--------------+-------------+--------------+-------------+--------------+
@@ -473,6 +473,53 @@ to 20 um and L from 0.13 to 2 um over 0 to 90 kohm) brought the current ratio be
 corners down only to 1.27, at a larger vbias step per unit. The fast corners' reach is
 therefore left to the spread bench and the model's 1000 draws to judge, with sigma taken
 at each corner.
+
+The trim step missed on the schematic ring once the ring was drawn
+------------------------------------------------------------------
+
+The DAC above was sized on the schematic before the ring was drawn. On the drawn ring's
+schematic (the kit's pre-layout device parameters) the element shrinks far less at a given
+vbias than on its extraction: alpha of 22.5 ps needs about 0.74 V at ss_1p08V_70C on the
+schematic and 0.79 V on the extraction. The schematic ring therefore trimmed at codes 2 to
+3 at the slow corners, where one unit was 1/25 of the diode's current and d(ln
+alpha)/d(vbias) is 25 to 31 /V, and trim_step on the schematic ring
+(signoff/tdc_schematic.toml, which now holds the specification's row there) gave 21.9% at
+ss_1p08V_70C. signoff/tdc.toml had only measured the extraction (5.8 to 9.4%).
+
+Alpha against a forced vbias (the macro with an ideal vbias source, laps 1 and 2 of a 1 ns
+pulse, 0.66 to 0.935 V in 25 mV steps at every corner, on both rings) and the DAC's levels
+from its operating point gave each DAC's trim figures without a ring run; against
+trim_step they were within 2 ps of alpha and 1.1% of the largest step. They showed that no
+base and unit of the old DAC can hold both a 15% step at the schematic ring's ss trim
+point and code 31's reach at the extracted ring's ff corners: the 31 codes must span from
+about 3.5 uA (the schematic ring's ss trim point) to 7.5 uA, so a unit that keeps the ss
+step under 15% needs a base above what the ss trim point allows. The span is wide because
+the diode's vbias follows the process more than the ring needs (40 mV from tt to
+ss_1p08V_70C at code 0, where the schematic ring's trim point moves by 5 mV) and because
+the second tail's gate on vdd makes alpha fall with the supply.
+
+A resistor from vdd_bias into the diode closes that span: its current grows with the
+supply and, in bcs, with the fast corners. With an rppd of about 244 kohm, 19 base units
+and a unit of 0.5/4 um on a reference of 98 such fingers, the schematic ring's ss trim
+point and the extracted ring's ff one are 1.1 uA apart instead of 2.4. An ideal resistor
+closed it further on the first grid, but the rppd's own bcs corner then pushed the ff
+corners' trim points down to codes 9 and 11, so the size was searched again with the
+rppd's corner values. The grid kept the reference at 0.7 um fingers; built of the unit's
+own 0.5 um fingers, the reference gave smaller units and 5 to 12 mV less vbias at the ff
+corners than the grid had predicted, so the base and the reference were sized again on
+that DAC. In CI the schematic ring's largest steps are 6.0 to 13.5% (13.5% at ss_1p08V_70C) and the
+extracted ring's 4.1 to 6.7%. Code 31 reaches 2.2 and 2.5 sigma below the target at the ff
+corners on the extraction (1.7 and 2.1 before), and 1.6, 1.4 and 1.8 at tt and the ss
+corners (2.0 to 2.6 before): that, and the schematic ring's code 0 at the slow corners
+(alpha 25 ps at ss_1p08V_70C), is the price. Release to ready moved from 880 to 804 ns at
+ss_1p08V_0C and from 285 to 638 ns at tt. convert's count at ss_1p08V_70C fell from 91 to
+90 at alpha 21.96 ps (21.84 before), while the model's count, whose lap map takes alpha
+flat down to the 0.2 ns pulse's third lap although the ring's loss grows below about 600
+ps there, stayed 2.8 laps above it: 3.06% against the 3% limit, on the pending list for
+the model. The two CI runs with this DAC took 264.1 and 253.3 CPU minutes against 200
+(ci_budget on the pending list): the schematic ring's trim step added about 22 of them,
+the extracted ring's trim step runs more codes, and the machine ran the unchanged
+drawn-ring part twice as slow as before.
 
 The random error misses at the slow corners on a first estimate
 ---------------------------------------------------------------

@@ -42,7 +42,7 @@ C {lab_pin.sym} 600 130 0 1 {name=p54 lab=vss}
 T {P 5.2u, N 3.25u, scaled 1.3 times: more node charge for less edge noise, within the 400 pJ limit (edge_noise, energy)} 40 -215 0 0 0.2 0.2 {}
 T {tail 52u/0.13u: starved part about 20 to 65 ps a lap for vbias 0.88 to 0.70 V at tt} 40 200 0 0 0.2 0.2 {}
 T {short tail: its own mismatch lands on a 1 to 2 ps starved part only} 40 225 0 0 0.2 0.2 {}
-T {tail 23.2u against 52u: built-in stretch that puts the trim point near code 19 at tt, as drawn and extracted} 520 200 0 0 0.2 0.2 {}
+T {tail 23.2u against 52u: built-in stretch that puts the trim point near code 18 at tt on the extracted ring, with the present DAC} 520 200 0 0 0.2 0.2 {}
 C {ipin.sym} -100 -200 0 0 {name=pin0 lab=in}
 C {ipin.sym} -100 -170 0 0 {name=pin1 lab=vbias}
 C {opin.sym} -100 -140 0 0 {name=pin2 lab=out}

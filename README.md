@@ -33,8 +33,8 @@ layout/plot_layout.py).
 Each shrink element is a pair of identical inverters with a series NMOS tail. The first
 tail sits on vbias and slows the leading edge, and the second has its gate on vdd, so N
 and P strength cancel between the two edges at every corner. The second tail is narrower
-(23.2 um against 52 um), which builds in a stretch, so the codes run alpha from 51 to 64 ps
-at code 0 down to 0 to 13 ps at code 31 instead of trimming toward zero. The injection gate admits exactly one whole
+(23.2 um against 52 um), which builds in a stretch, so the codes run alpha from 31 to 49 ps
+at code 0 down to 7 to 14 ps at code 31 instead of trimming toward zero. The injection gate admits exactly one whole
 pulse for each arm: it opens only after pulse has been seen low with arm high, and arm
 low clears taken. It stretches the admitted pulse by a fixed amount, which keeps a 0.2 ns
 input clear of the width at which the ring drops a pulse, and then shortens it by dth
@@ -43,18 +43,24 @@ to 8, level 4 in every conversion so far), so that the unit follows the kit's pa
 over the corners. The stretcher's slow stage runs from vdd through about 5 kohm into
 2 pF, so its stretch follows the supply's droop at entry less. Any fixed offset cancels in
 the two-point correction with Tref and Tref/2. The elements are sized 1.3 times the first
-cut for edge noise, and the DAC has 23 base units of 0.135 uA and binary units of the same
-size, sized on alpha(vbias) at ss so that one step moves N by at most 15% at every corner,
-with the trim target at 22.5 ps.
+cut for edge noise. The DAC has 19 base units and binary units of the same size (0.5 by
+4 um, about 0.1 uA each on a reference diode of 98 such fingers) into a stack of eight NMOS
+with one gate, and an rppd of about 244 kohm from vdd_bias into the same diode. That
+resistor's current grows with the supply and at the fast corners, which offsets the
+diode's pull of the process and the second tail's pull of the supply, so that one step
+moves N by at most 15% on the schematic ring at the slow corners while code 31 still
+reaches below the target on the extracted ring at the fast ones. The trim target is
+22.5 ps.
 
 ## Results
 
 Every ring figure below comes from the extracted ring (Magic's capacitance, fingers
-merged), with the header, DAC and lap detector from their schematics. Unless a make target
-is named, the figures come from the last CI run (`.ci/run` on a fresh clone with an empty
-HOME, at the commit "Layout: the element's and the injection gate's scripts share one
-rectangle and one via ..."; the two runs before it, on the same netlists, gave every figure
-the same).
+merged), with the header, DAC and lap detector from their schematics, except the two rows
+marked schematic ring, which signoff/tdc_schematic.toml runs on the ring's schematic, where
+the specification sets the trim step. Unless a make target is named, the figures come from
+the last CI runs (`.ci/run` on a fresh clone with an empty HOME, at the commits "DAC: a
+pull-up resistor from vdd_bias into the diode ..." and "Pending: model_agreement ...", which
+gave every figure the same).
 "Spec" is the specification's limit, "plan" a budget of the design plan. Every run that
 gives N or feeds the model uses the same simulator settings (trap, reltol 1e-4, 10 ps
 maximum step, in benches/ring_settings.spice), chosen by the settings study in
@@ -62,34 +68,36 @@ doc/failures.rst.
 
 | Figure | Spec | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_70C | ff_1p32V_0C | ff_1p32V_70C |
 |---|---|---|---|---|---|---|
-| trim code (convert) | | 19 | 13 | 12 | 21 | 19 |
-| N for 2 ns (convert) | 80 to 120 | 90 | 89 | 91 | 93 | 92 |
-| N for 1 ns, 0.2 ns (convert) | | 43, 6 | 42, 4 | 42, 4 | 45, 7 | 45, 7 |
-| LSB, ps (convert) | 17 to 25 | 21.3 | 21.3 | 20.4 | 20.8 | 21.3 |
-| 0.2 ns count off the two-point line (convert) | at most 3 | 0.6 | 0.4 | 1.2 | 0.4 | 0.4 |
-| model's count for 2 ns from short runs (convert) | | 91.0 | 90.0 | 93.2 | 92.9 | 92.8 |
-| model against transistors, % (convert) | at most 3 | 1.14 | 1.11 | 2.47 | 0.10 | 0.85 |
-| alpha at vbias at rest, as fitted, ps (convert) | | 22.31, 22.29 | 22.38, 22.37 | 21.84, 21.83 | 21.97, 21.94 | 21.95, 21.92 |
-| first-lap widening at 2, 1, 0.2 ns, ps (convert) | | 262, 213, 160 | 324, 265, 204 | 350, 292, 229 | 208, 167, 121 | 224, 182, 136 |
-| its departure at 0.2 ns from the line, ps (convert) | at most 5 (plan) | -13.8 | -14.1 | -16.4 | -13.2 | -12.1 |
-| T_off from the 0.2 ns short run, ps (convert) | at most 120 (plan) | 55 | 99 | 102 | 35 | 35 |
+| trim code (convert) | | 18 | 17 | 15 | 12 | 8 |
+| N for 2 ns (convert) | 80 to 120 | 90 | 89 | 90 | 91 | 89 |
+| N for 1 ns, 0.2 ns (convert) | | 43, 6 | 42, 4 | 42, 4 | 45, 7 | 43, 6 |
+| LSB, ps (convert) | 17 to 25 | 21.3 | 21.3 | 20.8 | 21.7 | 21.7 |
+| 0.2 ns count off the two-point line (convert) | at most 3 | 0.6 | 0.4 | 0.4 | 1.2 | 0.2 |
+| model's count for 2 ns from short runs (convert) | | 90.7 | 89.6 | 92.8 | 91.4 | 88.7 |
+| model against transistors, % (convert) | at most 3 | 0.78 | 0.72 | 3.06 (missed) | 0.44 | 0.38 |
+| alpha at vbias at rest, as fitted, ps (convert) | | 22.40, 22.39 | 22.47, 22.45 | 21.97, 21.96 | 22.35, 22.33 | 22.75, 22.72 |
+| first-lap widening at 2, 1, 0.2 ns, ps (convert) | | 262, 213, 160 | 324, 265, 204 | 350, 291, 228 | 207, 167, 121 | 223, 181, 135 |
+| its departure at 0.2 ns from the line, ps (convert) | at most 5 (plan) | -13.7 | -14.1 | -16.4 | -13.3 | -12.1 |
+| T_off from the 0.2 ns short run, ps (convert) | at most 120 (plan) | 54 | 99 | 101 | 32 | 52 |
 | loop delay, ns (convert) | | 3.77 | 5.04 | 5.48 | 2.78 | 3.12 |
-| vbias peak to peak over the 2 ns conversion, uV (convert) | | 387 | 264 | 267 | 579 | 565 |
-| what vbias does to N, counts (convert) | at most 0.2 (plan) | 0.012 | 0.006 | 0.005 | 0.033 | 0.032 |
-| largest step in N between codes, % (trim_step) | at most 15 | 5.8 | 7.7 | 9.4 | 7.0 | 7.0 |
-| step across the 22.5 ps target, % (trim_step) | | 5.0 | 7.5 | 8.0 | 6.6 | 5.3 |
-| alpha at codes 0 and 31, ps (trim_step) | | 61.9, 11.6 | 53.0, 3.4 | 51.4, 0.2 | 64.4, 13.3 | 63.7, 11.4 |
-| reach of codes 0 and 31 from the target, sigma of alpha (trim_step) | | 7.4, 2.0 | 3.5, 2.2 | 3.3, 2.6 | 7.8, 1.7 | 7.7, 2.1 |
-| d(ln alpha)/d(vbias) at the trim point, 1/V (trim_step) | at most 20 (plan) | -10.0 | -13.8 | -14.2 | -14.2 | -10.1 |
+| vbias peak to peak over the 2 ns conversion, uV (convert) | | 387 | 265 | 265 | 583 | 575 |
+| what vbias does to N, counts (convert) | at most 0.2 (plan) | 0.010 | 0.005 | 0.005 | 0.028 | 0.025 |
+| largest step in N between codes, schematic ring, % (trim_step of signoff/tdc_schematic.toml) | at most 15 | 7.5 | 12.5 | 13.5 | 6.8 | 6.0 |
+| its code nearest the target, alpha at codes 0 and 31, ps (same) | | 6; 31.2, -1.7 | 3; 28.4, -15.9 | 1; 25.0, -17.9 | 4; 26.7, 1.8 | 1; 23.7, -0.1 |
+| largest step in N between codes, extracted ring, % (trim_step) | | 4.1 | 5.5 | 6.7 | 4.9 | 4.7 |
+| step across the 22.5 ps target, extracted ring, % (trim_step) | | 3.5 | 5.2 | 5.4 | 3.8 | 3.5 |
+| alpha at codes 0 and 31, extracted ring, ps (trim_step) | | 43.3, 14.0 | 49.3, 9.9 | 46.4, 6.8 | 33.4, 10.8 | 31.0, 9.0 |
+| reach of codes 0 and 31 from the target, sigma of alpha (trim_step) | | 3.9, 1.6 | 3.1, 1.4 | 2.7, 1.8 | 2.0, 2.2 | 1.6, 2.5 |
+| d(ln alpha)/d(vbias) at the trim point, 1/V (trim_step) | at most 20 (plan) | -10.0 | -14.1 | -14.2 | -12.3 | -10.1 |
 | widest pulse held for a lap at code 31, macro, ns (ring_hold) | at least 2.2 | 3.0 | 3.0 | 3.0 | 2.3 | 2.6 |
 | widest pulse held for a lap at code 31, drawn ring alone, ns (ring_hold of signoff/tdc_ring.toml) | at least 2.2 | 3.0 | 3.0 | 3.0 | 2.3 | 2.6 |
 | 2.6 ns pulse: loop locked, busy high (ring_hold) | | no, yes | no, yes | no, yes | yes, yes | no, yes |
-| pd release to ready, ns (wake) | at most 1000 | 285 | 880 | 868 | 705 | 776 |
-| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 372 | 484 | 518 | 473 | 400 |
+| pd release to ready, ns (wake) | at most 1000 | 638 | 804 | 796 | 603 | 555 |
+| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 684 | 867 | 938 | 850 | 690 |
 
 | Figure | Spec | Result |
 |---|---|---|
-| energy of one 2 ns conversion at tt, arm to the end of the slot (energy) | at most 400 pJ | 330 pJ: macro 307.7, kit-cell counter 22.3 |
+| energy of one 2 ns conversion at tt, arm to the end of the slot (energy) | at most 400 pJ | 328 pJ: macro 306.2, kit-cell counter 22.3 |
 | power-down current at ff_1p32V_70C (sleep) | at most 30 nA (stretch 10) | 14.5 nA |
 | drawn ring: DRC errors in the kit's KLayout deck, LVS (signoff/tdc_ring.toml) | 0, matched | 0, 318 devices and 12 ports match |
 | drawn ring: area, wiring capacitance (signoff/tdc_ring.toml) | | 6,426 um2, 1,015 fF |
@@ -107,9 +115,11 @@ transient within 0.93 to 0.98 of the edge-noise estimate (`make noise-check`). T
 benches among them (edge_noise's chain, element_sigma, noise_check and the speed probe)
 now simulate the element's schematic without any wire, since the drawn wire exists only in
 the ring's extraction. The random error estimate misses 0.5 LSB at ss_1p08V_70C, the first
-lap's departure misses its plan budget at every corner after three recorded attempts, and
-code 31 reaches only 1.7 to 2.1 sigma below the target at the ff corners; each is on the
-pending list (see doc/failures.rst). ring_hold searches its grid of widths from 2.6 ns at
+lap's departure misses its plan budget at every corner after three recorded attempts,
+code 31 reaches only 1.4 to 1.8 sigma below the target at tt and the ss corners, and the
+model's count misses the 3% limit at ss_1p08V_70C (3.06%, where the transistors' count
+fell from 91 to 90 when the DAC changed and the model's error stayed); each is on the
+pending list (see doc/failures.rst and signoff/pending). ring_hold searches its grid of widths from 2.6 ns at
 code 31, so 3.0 means that the widest width of the grid was held.
 
 Two planted faults are caught in CI. The edge devices drawn and netlisted at 0.13 um
@@ -117,9 +127,11 @@ instead of 0.25 um (tests/faults/short_edge_devices.patch, in the layout script 
 schematic alike, so LVS still matches) turn the macro's ring_hold into a miss, and a via
 stack left out at the fold (tests/faults/fold_via_missing.patch) fails LVS.
 
-What extraction moved. "sch" is convert on the present schematic (the drawn sizes, no
+What extraction moved. "sch" is convert on the ring's schematic (the drawn sizes, no
 wire; `signoff sim signoff/tdc.toml convert --schematic` at each corner, run once outside
-CI), "ext" the same bench on the extracted ring in the last CI run. The loop runs 8 to 10%
+CI), "ext" the same bench on the extracted ring in a CI run; both sides were run with the
+DAC before its pull-up (23 base units of 0.135 uA), so their trimmed codes are not the
+present ones, which the table above gives. The loop runs 8 to 10%
 faster on the extraction, because the kit's MOS models with `pre_layout=0` leave out more
 overlap and fringe capacitance than the drawn wire puts back. The element also shrinks
 more at each code there, so the trim lands 5 to 10 codes higher; which part of the
@@ -135,23 +147,25 @@ schematic's.
 | first lap's departure at 0.2 ns, ps | -12.0 / -13.8 | -13.4 / -14.1 | -17.2 / -16.4 | -12.4 / -13.2 | -11.2 / -12.1 |
 | N for 2 ns | 87 / 90 | 90 / 89 | 93 / 91 | 92 / 93 | 91 / 92 |
 
-The last CI run took 21 minutes 5 seconds of wall time and 123.1 CPU minutes on 8 cores:
-0.2 for the install and build (the drawn ring, its extraction and the finger merge
-included), 117.4 for `signoff run signoff/tdc.toml` (every bench at its corners on the
-extracted ring, and the planted circuit fault; convert 76.8 of it), 4.3 for `signoff run
-signoff/tdc_ring.toml` (DRC, LVS, the extraction, ring_hold_drawn at five corners and the
-layout fault), 0.7 for `make dac-spread`, 0.4 for the two speed probes and 0.0 for the
-tests. Against the plan's budgets that is 118.1 of 120 for the benches and their fault, 4.3
-of 15 for the drawn ring, 123.1 of 200 in all and 21 of 30 minutes; the model, spread and
-logic parts are not built yet. A sampler of the process list every 2 s saw at most 8
-ngspice processes at once, the core count. The two runs before it, on the same netlists
-with every figure the same, took 146.1 and 116.7 CPU minutes (139.2 and 110.1 for the tdc
-sign-off); the 2 ns conversions took 452 to 597 CPU s in the slower one against 372 to 518
-in the last, so the machine's speed under full load moves this part by about a quarter,
-and its margin under the 120 is small. The first CI run on the drawn ring, before
-convert's fit went to laps 3 to 8, failed on model_agreement at ss_1p08V_0C. The longest
-single run is the 2 ns conversion at ss_1p08V_70C: 518 CPU s in the last run and 597 in
-the slowest (plan 600).
+The last CI run took 46 minutes 8 seconds of wall time and 253.3 CPU minutes on 8 cores:
+0.3 for the install and build (the drawn ring, its extraction and the finger merge
+included), 220.3 for `signoff run signoff/tdc.toml` (every bench at its corners on the
+extracted ring, and the planted circuit fault), 8.9 for `signoff run signoff/tdc_ring.toml`
+(DRC, LVS, the extraction, ring_hold_drawn at five corners and the layout fault), 22.3 for
+`signoff run signoff/tdc_schematic.toml` (the schematic ring's trim step at five corners),
+0.7 for `make dac-spread`, 0.6 for the two speed probes and 0.0 for the tests; the run
+before it took 49 minutes 12 seconds and 264.1 CPU minutes with every figure the same.
+That is over the plan's 200 CPU minutes and 30 minutes, and ci_budget is on the pending
+list. The drawn ring's part, whose work this change left alone, took 8.9 CPU minutes in
+both runs against 4.3 in the runs before it, and the 2 ns conversions 684 to 938 CPU s
+against 372 to 518 for the same simulation, while the unloaded speed probe read 20.8 to
+27.9 CPU s as before: under full load this machine ran about twice slower per CPU second.
+Scaled by the drawn ring's part, the benches come to about 117 of the plan's 120; the
+schematic ring's trim step is about 11 of that, and the extracted ring's trim step now
+runs 13 to 18 codes a corner, since the finer unit puts more codes in the window. A sampler
+of the process list every 2 s saw at most 8 ngspice processes at once, the core count. The
+longest single run is the 2 ns conversion at ss_1p08V_70C (938 CPU s, plan 600, on this
+machine's loaded speed).
 
 ## Use
 
@@ -192,8 +206,10 @@ and holds each figure to the specification's limits in signoff/tdc.limits.toml.
 `signoff run signoff/tdc_ring.toml` checks the drawn ring alone: DRC in the kit's KLayout
 deck, LVS against spice/tdc_ring.spice and its leaf cells, the extraction, its row
 ring_hold_drawn on the extracted ring (vbias from the DAC's schematic and vdd_sw through
-the header's), and the planted layout fault. Only a
-last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+the header's), and the planted layout fault. `signoff run signoff/tdc_schematic.toml` holds
+the specification's trim-step row on the ring's schematic, where the specification sets it,
+since signoff/tdc.toml hands every bench the extracted ring. Only a last line of SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list in signoff/pending, which CI prints.
 
 ## Layout of the repository
