@@ -208,8 +208,8 @@ deck, LVS against spice/tdc_ring.spice and its leaf cells, the extraction, its r
 ring_hold_drawn on the extracted ring (vbias from the DAC's schematic and vdd_sw through
 the header's), and the planted layout fault. `signoff run signoff/tdc_schematic.toml` holds
 the specification's trim-step row on the ring's schematic, where the specification sets it,
-since signoff/tdc.toml hands every bench the extracted ring. Only a last line of SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that everything that failed
+since signoff/tdc.toml hands every bench the extracted ring.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list in signoff/pending, which CI prints.
 
 ## Layout of the repository
