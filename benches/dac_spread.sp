@@ -108,6 +108,9 @@ let i_total_ua = i(vsupply)[31] * 1e6
 let i_base_ua = i_dac[0] * 1e6
 let i_unit_ua = (i_dac[31] - i_dac[0]) / 31 * 1e6
 let vdd_bias_code31 = v(vdd_bias)[31]
+* what the iref pin sinks: the 10 uA source and the 1 Mohm at the pin's voltage
+let v_iref = v(iref)[31]
+let i_iref_ua = (10u + v(iref)[31] / 1meg) * 1e6
 echo vbias_code0 = $&vbias_code0
 echo vbias_code31 = $&vbias_code31
 echo monotonic = $&monotonic
@@ -120,5 +123,7 @@ echo i_total_ua = $&i_total_ua
 echo i_base_ua = $&i_base_ua
 echo i_unit_ua = $&i_unit_ua
 echo vdd_bias_code31 = $&vdd_bias_code31
+echo v_iref = $&v_iref
+echo i_iref_ua = $&i_iref_ua
 .endc
 .end

@@ -50,7 +50,10 @@ resistor's current grows with the supply and at the fast corners, which offsets 
 diode's pull of the process and the second tail's pull of the supply, so that one step
 moves N by at most 15% on the schematic ring at the slow corners while code 31 still
 reaches below the target on the extracted ring at the fast ones. The trim target is
-22.5 ps.
+22.5 ps. The reference on the iref pin must sink 10.7 uA at tt_1p20V_27C through the
+DAC's diode (10.5 to 10.9 uA over the corners with the benches' 10 uA sink and 1 Mohm, the
+pin at 0.54 to 0.92 V; `make dac-spread` prints both), and the reference must be off while
+pd is high. Every trim code and alpha figure here is at that current.
 
 ## Results
 
@@ -101,6 +104,15 @@ doc/failures.rst.
 | power-down current at ff_1p32V_70C (sleep) | at most 30 nA (stretch 10) | 14.5 nA |
 | drawn ring: DRC errors in the kit's KLayout deck, LVS (signoff/tdc_ring.toml) | 0, matched | 0, 318 devices and 12 ports match |
 | drawn ring: area, wiring capacitance (signoff/tdc_ring.toml) | | 6,426 um2, 1,015 fF |
+
+Release to ready is measured with the reference sinking its full current from pd's
+falling edge through 1 Mohm and 5 pF on the iref pin. With less pin capacitance it is
+slower. Copies of the wake deck with that capacitor changed, run once outside CI at one
+corner each on the present DAC, gave 926 ns at ss_1p08V_0C and 934 ns at ss_1p08V_70C with
+1 pF, and 863 / 951 / 960 / 814 / 823 ns at the five corners (in the table's order) with
+1 fF, so even with no capacitor on the pin it meets the 1 us limit, by 40 ns at
+ss_1p08V_70C. A reference that turns on more slowly than pd's edge was not run with this
+DAC.
 
 The sigma of alpha in the reach row (5.35 ps at tt and ff, 8.74 ps at the ss corners) is
 from `make element-sigma` on the schematic before the ring was drawn (300 element samples).
