@@ -159,25 +159,25 @@ schematic's.
 | first lap's departure at 0.2 ns, ps | -12.0 / -13.8 | -13.4 / -14.1 | -17.2 / -16.4 | -12.4 / -13.2 | -11.2 / -12.1 |
 | N for 2 ns | 87 / 90 | 90 / 89 | 93 / 91 | 92 / 93 | 91 / 92 |
 
-The last CI run took 50 minutes 9 seconds of wall time and 268.5 CPU minutes on 8 cores:
-0.3 for the install and build (the drawn ring, its extraction and the finger merge
-included), 231.4 for `signoff run signoff/tdc.toml` (every bench at its corners on the
-extracted ring, and the planted circuit fault), 9.6 for `signoff run signoff/tdc_ring.toml`
-(DRC, LVS, the extraction, ring_hold_drawn at five corners and the layout fault), 25.5 for
+The last CI run took 49 minutes 6 seconds of wall time and 268.7 CPU minutes on 8 cores:
+0.4 for the install and build (the drawn ring, its extraction and the finger merge
+included), 235.4 for `signoff run signoff/tdc.toml` (every bench at its corners on the
+extracted ring, and the planted circuit fault), 8.5 for `signoff run signoff/tdc_ring.toml`
+(DRC, LVS, the extraction, ring_hold_drawn at five corners and the layout fault), 22.6 for
 `signoff run signoff/tdc_schematic.toml` (the schematic ring's trim step at five corners),
-0.9 for `make dac-spread`, 0.8 for the two speed probes and 0.0 for the tests; the two runs
-before it took 253.3 and 264.1 CPU minutes with every figure the same.
+0.9 for `make dac-spread`, 1.0 for the two speed probes and 0.0 for the tests; the three runs
+before it on the same DAC took 253.3, 264.1 and 268.5 CPU minutes with every figure the same.
 That is over the plan's 200 CPU minutes and 30 minutes, and ci_budget is on the pending
-list. The drawn ring's part, whose work this change left alone, took 8.9 to 9.6 CPU minutes
-in these runs against 4.3 in the runs before it, and the 2 ns conversions 684 to 938 CPU s
-against 372 to 518 for the same simulation, while the unloaded speed probe read 20.8 to
-27.9 CPU s as before: under full load this machine ran about twice slower per CPU second.
+list. The drawn ring's part, whose work did not change with the DAC, took 8.5 to 9.6 CPU
+minutes in these runs against 4.3 in the runs before it, and the 2 ns conversions 684 to
+987 CPU s against 372 to 518 for the same simulation, while the unloaded speed probe read
+20.8 to 31.0 CPU s: under full load this machine ran about twice slower per CPU second.
 Scaled by the drawn ring's part, the benches come to about 117 of the plan's 120; the
 schematic ring's trim step is about 11 of that, and the extracted ring's trim step now
 runs 13 to 18 codes a corner, since the finer unit puts more codes in the window. A sampler
 of the process list every 2 s saw at most 8 ngspice processes at once, the core count. The
-longest single run is the 2 ns conversion at ss_1p08V_70C (938 CPU s, plan 600, on this
-machine's loaded speed).
+longest single run is the 2 ns conversion at ss_1p08V_70C (938 and 987 CPU s in the last two
+runs, plan 600, on this machine's loaded speed).
 
 ## Use
 
