@@ -78,8 +78,12 @@ if decode_error > 0.01
   quit 1
 end
 
+* what the iref pin sinks: the 10 uA source and the 1 Mohm at the pin's voltage
+let v_iref = v(iref)[31]
+let i_iref = 10u + v_iref / 1meg
+
 * currents from the degeneration voltage, in amperes through code 31
-let i_code31 = i(vsupply)[31] - 10u - v(iref)[31] / 1meg
+let i_code31 = i(vsupply)[31] - i_iref
 let i_dac = degen * i_code31 / degen[31]
 let step = i_dac[1,31] / i_dac[0,30] - 1
 let vstep = v(vbias)[1,31] - v(vbias)[0,30]
@@ -108,9 +112,7 @@ let i_total_ua = i(vsupply)[31] * 1e6
 let i_base_ua = i_dac[0] * 1e6
 let i_unit_ua = (i_dac[31] - i_dac[0]) / 31 * 1e6
 let vdd_bias_code31 = v(vdd_bias)[31]
-* what the iref pin sinks: the 10 uA source and the 1 Mohm at the pin's voltage
-let v_iref = v(iref)[31]
-let i_iref_ua = (10u + v(iref)[31] / 1meg) * 1e6
+let i_iref_ua = i_iref * 1e6
 echo vbias_code0 = $&vbias_code0
 echo vbias_code31 = $&vbias_code31
 echo monotonic = $&monotonic

@@ -33,27 +33,28 @@ layout/plot_layout.py).
 Each shrink element is a pair of identical inverters with a series NMOS tail. The first
 tail sits on vbias and slows the leading edge, and the second has its gate on vdd, so N
 and P strength cancel between the two edges at every corner. The second tail is narrower
-(23.2 um against 52 um), which builds in a stretch, so the codes run alpha from 31 to 49 ps
-at code 0 down to 7 to 14 ps at code 31 instead of trimming toward zero. The injection gate admits exactly one whole
-pulse for each arm: it opens only after pulse has been seen low with arm high, and arm
-low clears taken. It stretches the admitted pulse by a fixed amount, which keeps a 0.2 ns
-input clear of the width at which the ring drops a pulse, and then shortens it by dth
-units of a delay that an rppd resistor sets into switched gate capacitors (dither levels 0
-to 8, level 4 in every conversion so far), so that the unit follows the kit's passives
-over the corners. The stretcher's slow stage runs from vdd through about 5 kohm into
-2 pF, so its stretch follows the supply's droop at entry less. Any fixed offset cancels in
-the two-point correction with Tref and Tref/2. The elements are sized 1.3 times the first
-cut for edge noise. The DAC has 19 base units and binary units of the same size (0.5 by
-4 um, about 0.1 uA each on a reference diode of 98 such fingers) into a stack of eight NMOS
-with one gate, and an rppd of about 244 kohm from vdd_bias into the same diode. That
-resistor's current grows with the supply and at the fast corners, which offsets the
-diode's pull of the process and the second tail's pull of the supply, so that one step
-moves N by at most 15% on the schematic ring at the slow corners while code 31 still
-reaches below the target on the extracted ring at the fast ones. The trim target is
-22.5 ps. The reference on the iref pin must sink 10.7 uA at tt_1p20V_27C through the
-DAC's diode (10.5 to 10.9 uA over the corners with the benches' 10 uA sink and 1 Mohm, the
-pin at 0.54 to 0.92 V; `make dac-spread` prints both), and the reference must be off while
-pd is high. Every trim code and alpha figure here is at that current.
+(23.2 um against 52 um), which builds in a stretch, so the codes run alpha from 31 to 49
+ps at code 0 down to 7 to 14 ps at code 31 instead of trimming toward zero. The injection
+gate admits exactly one whole pulse for each arm: it opens only after pulse has been seen
+low with arm high, and arm low clears taken. It stretches the admitted pulse by a fixed
+amount, which keeps a 0.2 ns input clear of the width at which the ring drops a pulse, and
+then shortens it by dth units of a delay that an rppd resistor sets into switched gate
+capacitors (dither levels 0 to 8, level 4 in every conversion so far), so that the unit
+follows the kit's passives over the corners. The stretcher's slow stage runs from vdd
+through about 5 kohm into 2 pF, so its stretch follows the supply's droop at entry less.
+Any fixed offset cancels in the two-point correction with Tref and Tref/2. The elements
+are sized 1.3 times the first cut for edge noise. The DAC has 19 base units and binary
+units of the same size (0.5 by 4 um, about 0.1 uA each on a reference diode of 98 such
+fingers) into a stack of eight NMOS with one gate, and an rppd of about 244 kohm from
+vdd_bias into the same diode. That resistor's current grows with the supply and at the
+fast corners, which offsets the diode's pull of the process and the second tail's pull of
+the supply, so that one step moves N by at most 15% on the schematic ring at the slow
+corners while code 31 still reaches below the target on the extracted ring at the fast
+ones. The trim target is 22.5 ps. The reference on the iref pin must sink 10.7 uA at
+tt_1p20V_27C through the DAC's diode (10.5 to 10.9 uA over the corners with the benches'
+10 uA sink and 1 Mohm, the pin at 0.54 to 0.92 V; `make dac-spread` prints both), and the
+reference must be off while pd is high. Every trim code and alpha figure here is at that
+current.
 
 ## Results
 
@@ -115,40 +116,40 @@ ss_1p08V_70C. A reference that turns on more slowly than pd's edge was not run w
 DAC.
 
 The sigma of alpha in the reach row (5.35 ps at tt and ff, 8.74 ps at the ss corners) is
-from `make element-sigma` on the schematic before the ring was drawn (300 element samples).
-These figures from make targets outside CI come from the schematic before the ring was
-drawn (edge devices at L 0.22 um, the second tail at 28.6 um, estimated wire loads) and
-were not run again on the drawn ring: dither s/alpha 0.116 to 0.147 with the references'
-mean within 0.011 LSB of level 4 and no admission case failed at any corner (`make
-blocks-all`); the random error estimate from .noise of 0.33 LSB at tt, 0.43 at
+from `make element-sigma` on the schematic before the ring was drawn (300 element
+samples). These figures from make targets outside CI come from the schematic before the
+ring was drawn (edge devices at L 0.22 um, the second tail at 28.6 um, estimated wire
+loads) and were not run again on the drawn ring: dither s/alpha 0.116 to 0.147 with the
+references' mean within 0.011 LSB of level 4 and no admission case failed at any corner
+(`make blocks-all`); the random error estimate from .noise of 0.33 LSB at tt, 0.43 at
 ss_1p08V_0C and 0.55 at ss_1p08V_70C against the specification's 0.5 (`make edge-noise`);
 alpha and the model's N within 0.41% at half the step (`make half-step`); and the seeded
 transient within 0.93 to 0.98 of the edge-noise estimate (`make noise-check`). The element
 benches among them (edge_noise's chain, element_sigma, noise_check and the speed probe)
 now simulate the element's schematic without any wire, since the drawn wire exists only in
 the ring's extraction. The random error estimate misses 0.5 LSB at ss_1p08V_70C, the first
-lap's departure misses its plan budget at every corner after three recorded attempts,
-code 31 reaches only 1.4 to 1.8 sigma below the target at tt and the ss corners, and the
+lap's departure misses its plan budget at every corner after three recorded attempts, code
+31 reaches only 1.4 to 1.8 sigma below the target at tt and the ss corners, and the
 model's count misses the 3% limit at ss_1p08V_70C (3.06%, where the transistors' count
 fell from 91 to 90 when the DAC changed and the model's error stayed); each is on the
-pending list (see doc/failures.rst and signoff/pending). ring_hold searches its grid of widths from 2.6 ns at
-code 31, so 3.0 means that the widest width of the grid was held.
+pending list (see doc/failures.rst and signoff/pending). ring_hold searches its grid of
+widths from 2.6 ns at code 31, so 3.0 means that the widest width of the grid was held.
 
 Two planted faults are caught in CI. The edge devices drawn and netlisted at 0.13 um
 instead of 0.25 um (tests/faults/short_edge_devices.patch, in the layout script and the
 schematic alike, so LVS still matches) turn the macro's ring_hold into a miss, and a via
 stack left out at the fold (tests/faults/fold_via_missing.patch) fails LVS.
 
-What extraction moved. "sch" is convert on the ring's schematic (the drawn sizes, no
-wire; `signoff sim signoff/tdc.toml convert --schematic` at each corner, run once outside
-CI), "ext" the same bench on the extracted ring in a CI run; both sides were run with the
-DAC before its pull-up (23 base units of 0.135 uA), so their trimmed codes are not the
-present ones, which the table above gives. The loop runs 8 to 10%
-faster on the extraction, because the kit's MOS models with `pre_layout=0` leave out more
-overlap and fringe capacitance than the drawn wire puts back. The element also shrinks
-more at each code there, so the trim lands 5 to 10 codes higher; which part of the
-extraction does that was not separated (taking out the tail nodes' wiring moved alpha at
-code 31 by only 0.8 ps at tt on the first extraction). Trimmed alpha, N and the entry figure stay close to the
+What extraction moved. "sch" is convert on the ring's schematic (the drawn sizes, no wire;
+`signoff sim signoff/tdc.toml convert --schematic` at each corner, run once outside CI),
+"ext" the same bench on the extracted ring in a CI run; both sides were run with the DAC
+before its pull-up (23 base units of 0.135 uA), so their trimmed codes are not the present
+ones, which the table above gives. The loop runs 8 to 10% faster on the extraction,
+because the kit's MOS models with `pre_layout=0` leave out more overlap and fringe
+capacitance than the drawn wire puts back. The element also shrinks more at each code
+there, so the trim lands 5 to 10 codes higher; which part of the extraction does that was
+not separated (taking out the tail nodes' wiring moved alpha at code 31 by only 0.8 ps at
+tt on the first extraction). Trimmed alpha, N and the entry figure stay close to the
 schematic's.
 
 | Figure, sch / ext | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_70C | ff_1p32V_0C | ff_1p32V_70C |
