@@ -160,25 +160,28 @@ schematic's.
 | first lap's departure at 0.2 ns, ps | -12.0 / -13.8 | -13.4 / -14.1 | -17.2 / -16.4 | -12.4 / -13.2 | -11.2 / -12.1 |
 | N for 2 ns | 87 / 90 | 90 / 89 | 93 / 91 | 92 / 93 | 91 / 92 |
 
-The last CI run took 49 minutes 6 seconds of wall time and 268.7 CPU minutes on 8 cores:
-0.4 for the install and build (the drawn ring, its extraction and the finger merge
-included), 235.4 for `signoff run signoff/tdc.toml` (every bench at its corners on the
-extracted ring, and the planted circuit fault), 8.5 for `signoff run signoff/tdc_ring.toml`
-(DRC, LVS, the extraction, ring_hold_drawn at five corners and the layout fault), 22.6 for
+The last CI run took 41 minutes 21 seconds of wall time and 221.6 CPU minutes on 8 cores:
+0.3 for the install and build (the drawn ring, its extraction and the finger merge
+included), 193.1 for `signoff run signoff/tdc.toml` (every bench at its corners on the
+extracted ring, and the planted circuit fault), 6.8 for `signoff run signoff/tdc_ring.toml`
+(DRC, LVS, the extraction, ring_hold_drawn at five corners and the layout fault), 20.1 for
 `signoff run signoff/tdc_schematic.toml` (the schematic ring's trim step at five corners),
-0.9 for `make dac-spread`, 1.0 for the two speed probes and 0.0 for the tests; the three runs
-before it on the same DAC took 253.3, 264.1 and 268.5 CPU minutes with every figure the same.
-That is over the plan's 200 CPU minutes and 30 minutes, and ci_budget is on the pending
-list. The drawn ring's part, whose work did not change with the DAC, took 8.5 to 9.6 CPU
-minutes in these runs against 4.3 in the runs before it, and the 2 ns conversions 684 to
-987 CPU s against 372 to 518 for the same simulation, while the unloaded speed probe read
-20.8 to 31.0 CPU s: under full load this machine ran about twice slower per CPU second.
-Scaled by the drawn ring's part, the benches come to about 117 of the plan's 120; the
-schematic ring's trim step is about 11 of that, and the extracted ring's trim step now
-runs 13 to 18 codes a corner, since the finer unit puts more codes in the window. A sampler
-of the process list every 2 s saw at most 8 ngspice processes at once, the core count. The
-longest single run is the 2 ns conversion at ss_1p08V_70C (938 and 987 CPU s in the last two
-runs, plan 600, on this machine's loaded speed).
+0.7 for `make dac-spread`, 0.7 for the two speed probes and 0.0 for the tests; the four runs
+before it on the same DAC took 253.3, 264.1, 268.5 and 268.7 CPU minutes with every figure
+the same. Against the plan's budgets that is 214.6 of 120 for the benches and their fault
+(the three sign-off runs of benches, dac-spread and the probes), 6.8 of 15 for the drawn
+ring, 0.0 of 5 for the tests, 221.6 of 200 in all and 41 of 30 minutes, so ci_budget is on
+the pending list; the model, spread and logic parts are not built yet. The drawn ring's
+part, whose work did not change with the DAC, took 6.8 to 9.6 CPU minutes in these runs
+against 4.3 in the runs before it, and the 2 ns conversions 555 to 987 CPU s against 372
+to 518 for the same simulation, while the unloaded speed probe read 18.4 to 31.0 CPU s:
+under full load this machine ran 1.6 to 2.2 times slower per CPU second than in those
+runs. The work added since then is the schematic ring's trim step (20.1 to 25.5 CPU
+minutes as run) and more codes in the extracted ring's trim step, which now runs 13 to 18
+codes a corner, since the finer unit puts more codes in the window. A sampler of the
+process list every 2 s saw at most 8 ngspice processes at once, the core count. The
+longest single run is the 2 ns conversion at ss_1p08V_70C (766 CPU s in the last run and
+987 in the slowest, plan 600).
 
 ## Use
 
