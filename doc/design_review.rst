@@ -241,9 +241,10 @@ plan by a second reader yet.
        count from it, so model_agreement judged a fit, not a model.
      - serious
      - The model's alpha, entry and end come from short runs alone (a few laps of 2 and
-       1 ns, the whole life of a 0.2 ns pulse), counted on the lap map.
-     - convert's model_error_pct at every corner: 0.14 to 1.81% in the last CI run
-       (schematic), met.
+       1 ns, the whole life of a 0.2 ns pulse), counted on the lap map, whose end adds an
+       excess exp(-(W - W1)/w0) fitted to the 0.2 ns pulse's laps.
+     - convert's model_error_pct at every corner: 0.37 to 1.35% in the last CI run
+       (extracted ring), met; with a flat end 3.06% at ss_1p08V_70C (design failures).
    * - R28
      - A dither unit set by a plain gate cannot hold s inside alpha/12 to alpha/4.5 over
        the corners.

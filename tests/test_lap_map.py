@@ -20,6 +20,40 @@ def ideal_laps(first, alpha, laps):
     return first - alpha * np.arange(laps)
 
 
+# A ring whose loss grows near the end: alpha(W) = ALPHA + EXCESS exp(-(W - END_WIDTH) / W0)
+ALPHA, EXCESS, END_WIDTH, W0 = 22 * PS, 9 * PS, 410 * PS, 50 * PS
+
+
+def law(width):
+    return ALPHA + EXCESS * np.exp(-(width - END_WIDTH) / W0)
+
+
+def law_laps(first, threshold, laps=None):
+    """Widths of that ring, lap 1 first, each lap losing alpha at its mean width, while wider
+    than the threshold (or for the given number of laps)."""
+    widths = [first]
+    while laps is None or len(widths) < laps:
+        now = widths[-1]
+
+        def left(following):
+            return now - following - law((now + following) / 2)
+
+        # The following width is the widest W' with W' = W - alpha((W + W') / 2): found on a
+        # grid and then by bisection. With none, the pulse vanishes on this lap.
+        grid = np.linspace(0, now, 4001)
+        above = np.flatnonzero(left(grid) >= 0)
+        if not len(above):
+            break
+        low, high = grid[above[-1]], grid[above[-1] + 1]
+        for _ in range(60):
+            middle = (low + high) / 2
+            low, high = (middle, high) if left(middle) >= 0 else (low, middle)
+        if low <= threshold and laps is None:
+            break
+        widths.append(low)
+    return np.array(widths)
+
+
 class Entry(unittest.TestCase):
     def test_widening(self):
         self.assertAlmostEqual(lap_map.entry_widening(2e-9, [2.25e-9, 2.23e-9]), 0.25e-9)
@@ -99,6 +133,17 @@ class Laps(unittest.TestCase):
         self.assertAlmostEqual(lap_map.laps_between(2e-9, 1e-9, points),
                                lap_map.laps_between(2e-9, 1e-9, points[::-1]), places=9)
 
+    def test_constant_alpha_with_an_end(self):
+        # dW / (a + E exp(-(W - W1) / w0)) integrates to (w0 / a) ln(a exp((W - W1) / w0) + E)
+        points = [(1e-9, ALPHA), (2e-9, ALPHA)]
+        end = lap_map.End(END_WIDTH, EXCESS, W0)
+
+        def primitive(width):
+            return W0 / ALPHA * math.log(ALPHA * math.exp((width - END_WIDTH) / W0) + EXCESS)
+
+        self.assertAlmostEqual(lap_map.laps_between(2e-9, 0.3e-9, points, end),
+                               primitive(2e-9) - primitive(0.3e-9), places=3)
+
     def test_bad_input(self):
         good = [(1e-9, 20 * PS), (2e-9, 20 * PS)]
         with self.assertRaises(MeasureError):
@@ -111,34 +156,61 @@ class Laps(unittest.TestCase):
             lap_map.laps_between(2e-9, 1e-9, [(1e-9, 20 * PS), (1e-9, 21 * PS)])
 
 
-class Count(unittest.TestCase):
-    def ideal_count(self, first, alpha, threshold):
-        """Laps of an ideal ring whose pulse is counted while wider than the threshold."""
-        return math.ceil((first - threshold) / alpha)
+class End(unittest.TestCase):
+    def test_law_recovered(self):
+        points = [(2.1e-9, ALPHA), (1.1e-9, ALPHA)]
+        end = lap_map.end_excess(law_laps(0.43e-9, 0, 4), points)
+        self.assertAlmostEqual(end.w0 / PS, W0 / PS, places=6)
+        self.assertAlmostEqual(end.excess / PS, law(end.width) / PS - ALPHA / PS, places=6)
 
-    def test_ideal_ring(self):
-        alpha, threshold = 21.5 * PS, 150 * PS
-        points = [(2.1e-9, alpha), (1.1e-9, alpha)]
-        short = ideal_laps(0.36e-9, alpha, 9)
-        life = self.ideal_count(0.36e-9, alpha, threshold)
+    def test_flat_ring_has_no_fit(self):
+        # A ring whose short pulse shrinks no faster than the wide ones gives no end to fit.
+        with self.assertRaises(MeasureError):
+            lap_map.end_excess(ideal_laps(0.36e-9, 20 * PS, 6), [(2e-9, 20 * PS), (1e-9, 20 * PS)])
+
+    def test_excess_that_shrinks_as_the_pulse_narrows(self):
+        widths = [400 * PS, 360 * PS, 325 * PS, 295 * PS]
+        with self.assertRaises(MeasureError):
+            lap_map.end_excess(widths, [(2e-9, 20 * PS), (1e-9, 20 * PS)])
+
+    def test_too_few_laps(self):
+        with self.assertRaises(MeasureError):
+            lap_map.end_excess([400 * PS, 350 * PS], [(2e-9, 20 * PS), (1e-9, 20 * PS)])
+
+
+class Count(unittest.TestCase):
+    threshold = 150 * PS
+    points = [(2.1e-9, ALPHA), (1.1e-9, ALPHA)]
+
+    def model(self, first, end=None):
+        life = law_laps(0.43e-9, self.threshold)
+        end = end or lap_map.end_excess(life, self.points)
+        return lap_map.predicted_laps(law_laps(first, 0, 8), life, len(life), self.points, end)
+
+    def test_ring_with_an_end(self):
         for first in (2.25e-9, 1.2e-9, 1.7e-9):
-            widths = ideal_laps(first, alpha, 5)
-            predicted = lap_map.predicted_laps(widths, short, life, points)
-            self.assertAlmostEqual(predicted, (first - 0.36e-9) / alpha + life, places=4)
-            self.assertLessEqual(abs(predicted - self.ideal_count(first, alpha, threshold)), 1.0)
+            count = len(law_laps(first, self.threshold))
+            self.assertLessEqual(abs(self.model(first) - count), 1.0, f"first lap {first / PS:.0f} ps")
+
+    def test_flat_end_counts_too_many(self):
+        # alpha flat down to the splice misses the faster shrink above it.
+        count = len(law_laps(2.25e-9, self.threshold))
+        flat = self.model(2.25e-9, lap_map.End(END_WIDTH, 0.0, W0))
+        self.assertGreater(flat - count, 1.5)
 
     def test_twice_alpha_is_caught(self):
         # A model that took twice the shrink would count about half the laps.
         alpha = 21.5 * PS
         widths, short = ideal_laps(2.25e-9, alpha, 5), ideal_laps(0.36e-9, alpha, 9)
-        right = lap_map.predicted_laps(widths, short, 10, [(2e-9, alpha), (1e-9, alpha)])
-        wrong = lap_map.predicted_laps(widths, short, 10, [(2e-9, 2 * alpha), (1e-9, 2 * alpha)])
+        flat = lap_map.End(0.36e-9, 0.0, W0)
+        right = lap_map.predicted_laps(widths, short, 10, [(2e-9, alpha), (1e-9, alpha)], flat)
+        wrong = lap_map.predicted_laps(widths, short, 10, [(2e-9, 2 * alpha), (1e-9, 2 * alpha)], flat)
         self.assertGreater(right - wrong, 35)
 
     def test_short_pulse_too_short(self):
         with self.assertRaises(MeasureError):
             lap_map.predicted_laps(ideal_laps(2e-9, 20 * PS, 5), ideal_laps(0.3e-9, 20 * PS, 2), 2,
-                                   [(2e-9, 20 * PS), (1e-9, 20 * PS)])
+                                   [(2e-9, 20 * PS), (1e-9, 20 * PS)], lap_map.End(0.3e-9, 0.0, W0))
 
 
 class Vbias(unittest.TestCase):

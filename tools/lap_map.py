@@ -1,6 +1,7 @@
 """Count of a conversion predicted from short ring runs: the entry, the lap map and the end."""
 
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -41,34 +42,74 @@ def shrink_points(widths, laps=FIT_LAPS):
     return float(chosen.mean()), float(-slope)
 
 
-def laps_between(wide, narrow, points):
-    """Laps for a pulse to shrink from width wide to width narrow, the integral of dW / alpha(W).
-
-    alpha(W) is linear between the points (width, alpha) and flat beyond the outer ones, so
-    the points must come from laps wide enough that the shrink no longer depends on the width."""
-    if not wide >= narrow:
-        raise MeasureError(f"width {wide:g} is narrower than {narrow:g}")
+def wide_alpha(width, points):
+    """alpha(W) of the wide laps: linear between the points (width, alpha), flat beyond the outer ones."""
     points = sorted(points)
-    if len(points) < 2 or len({width for width, _ in points}) != len(points):
+    if len(points) < 2 or len({point_width for point_width, _ in points}) != len(points):
         raise MeasureError(f"alpha(W) needs two or more distinct widths, got {points}")
     if not all(alpha > 0 and math.isfinite(alpha) for _, alpha in points):
         raise MeasureError(f"alpha(W) must be positive: {points}")
-    grid = np.linspace(narrow, wide, 2001)
-    alpha = np.interp(grid, [width for width, _ in points], [alpha for _, alpha in points])
+    return np.interp(width, [point_width for point_width, _ in points], [alpha for _, alpha in points])
+
+
+@dataclass
+class End:
+    """The faster shrink near the end of a pulse's life: alpha(W) exceeds the wide laps' alpha
+    by excess * exp(-(W - width) / w0), so excess is its value at the reference width."""
+    width: float
+    excess: float
+    w0: float
+
+    def __call__(self, width):
+        return self.excess * np.exp(-(np.asarray(width, float) - self.width) / self.w0)
+
+
+def end_excess(life_widths, points):
+    """The end's excess from the short pulse's own laps: each lap loses alpha(W) at its mean
+    width W, and ln(loss - wide alpha) = ln(excess) - (W - width) / w0 is fitted by least squares
+    over the laps that lose more than the wide laps. Each lap's loss carries about the same error
+    in ps, so the log of a small excess carries a larger one, and each lap is weighted by its
+    excess. The reference width is the widest lap's."""
+    widths = np.asarray(life_widths, float)
+    if len(widths) < 3 or not np.all(np.isfinite(widths)):
+        raise MeasureError(f"the end's excess needs three finite lap widths, got {len(widths)}")
+    middle, loss = (widths[:-1] + widths[1:]) / 2, -np.diff(widths)
+    over = loss - wide_alpha(middle, points)
+    faster = over > 0
+    if faster.sum() < 2:
+        raise MeasureError(f"only {faster.sum()} of the short pulse's laps shrink faster than the wide laps, "
+                           "so the end's excess has no fit")
+    slope, intercept = np.polyfit(middle[faster], np.log(over[faster]), 1, w=over[faster])
+    if not slope < 0:
+        raise MeasureError("the short pulse's excess shrink does not grow as it narrows")
+    width = float(middle[0])
+    return End(width, float(np.exp(intercept + slope * width)), float(-1 / slope))
+
+
+def laps_between(wide, narrow, points, end=None):
+    """Laps for a pulse to shrink from width wide to width narrow, the integral of dW / alpha(W).
+
+    alpha(W) is the wide laps' alpha (linear between the points (width, alpha), flat beyond the
+    outer ones) plus the end's excess if given, which is the whole of the change below them."""
+    if not wide >= narrow:
+        raise MeasureError(f"width {wide:g} is narrower than {narrow:g}")
+    grid = np.linspace(narrow, wide, 4001)
+    alpha = wide_alpha(grid, points) + (end(grid) if end is not None else 0.0)
     return float(np.trapezoid(1.0 / alpha, grid))
 
 
-def predicted_laps(widths, life_widths, life_count, points, splice=SETTLED_LAP):
+def predicted_laps(widths, life_widths, life_count, points, end, splice=SETTLED_LAP):
     """Laps counted for a pulse whose short run gave widths (lap 1 first).
 
     The pulse runs the laps of its short run, shrinks from its last width to the width of
-    the short pulse's lap splice on alpha(W), and from there has the short pulse's own
-    remaining laps. The result is continuous; the count itself is within one of it."""
+    the short pulse's lap splice on alpha(W), the wide laps' alpha plus the end's excess (from
+    end_excess on the short pulse's laps), and from there has the short pulse's own remaining
+    laps. The result is continuous; the count itself is within one of it."""
     if len(life_widths) < splice or life_count < splice:
         raise MeasureError(f"the short pulse lived {life_count} laps, fewer than the splice at lap {splice}")
     if len(widths) < 1:
         raise MeasureError("the short run has no lap")
-    between = laps_between(widths[-1], life_widths[splice - 1], points)
+    between = laps_between(widths[-1], life_widths[splice - 1], points, end)
     return len(widths) + between + (life_count - splice)
 
 

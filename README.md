@@ -62,13 +62,16 @@ Every ring figure below comes from the extracted ring (Magic's capacitance, fing
 merged), with the header, DAC and lap detector from their schematics, except the two rows
 marked schematic ring, which signoff/tdc_schematic.toml runs on the ring's schematic, where
 the specification sets the trim step. Unless a make target is named, the figures come from
-the last CI runs (`.ci/run` on a fresh clone with an empty HOME, at the commits "DAC: a
-pull-up resistor from vdd_bias into the diode ..." and "Pending: model_agreement ...", which
-gave every figure the same).
+the last CI run (`.ci/run` on a fresh clone with an empty HOME, at the commit "Lap map:
+the end's faster shrink ...").
 "Spec" is the specification's limit, "plan" a budget of the design plan. Every run that
 gives N or feeds the model uses the same simulator settings (trap, reltol 1e-4, 10 ps
 maximum step, in benches/ring_settings.spice), chosen by the settings study in
-doc/failures.rst.
+doc/failures.rst. The model's count comes from short runs of the macro alone
+(tools/lap_map.py): a 2 ns pulse runs its eight measured laps, then shrinks on alpha(W),
+the wide laps' alpha plus an excess that grows as exp(-(W - W1)/w0) as the pulse narrows,
+fitted to the losses of a 0.2 ns pulse's laps, each at its mean width (W1 the first's), down
+to that pulse's third lap, whose remaining laps it adds.
 
 | Figure | Spec | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_70C | ff_1p32V_0C | ff_1p32V_70C |
 |---|---|---|---|---|---|---|
@@ -77,8 +80,9 @@ doc/failures.rst.
 | N for 1 ns, 0.2 ns (convert) | | 43, 6 | 42, 4 | 42, 4 | 45, 7 | 43, 6 |
 | LSB, ps (convert) | 17 to 25 | 21.3 | 21.3 | 20.8 | 21.7 | 21.7 |
 | 0.2 ns count off the two-point line (convert) | at most 3 | 0.6 | 0.4 | 0.4 | 1.2 | 0.2 |
-| model's count for 2 ns from short runs (convert) | | 90.7 | 89.6 | 92.8 | 91.4 | 88.7 |
-| model against transistors, % (convert) | at most 3 | 0.78 | 0.72 | 3.06 (missed) | 0.44 | 0.38 |
+| model's count for 2 ns from short runs (convert) | | 90.5 | 88.5 | 91.2 | 91.3 | 88.6 |
+| model against transistors, % (convert) | at most 3 | 0.55 | 0.55 | 1.35 | 0.37 | 0.48 |
+| excess shrink at the 0.2 ns pulse's first lap, W1 and w0, ps (convert) | | 1.1, 348, 36 | 5.9, 389, 47 | 7.7, 413, 47 | 0.3, 309, 34 | 0.5, 323, 34 |
 | alpha at vbias at rest, as fitted, ps (convert) | | 22.40, 22.39 | 22.47, 22.45 | 21.97, 21.96 | 22.35, 22.33 | 22.75, 22.72 |
 | first-lap widening at 2, 1, 0.2 ns, ps (convert) | | 262, 213, 160 | 324, 265, 204 | 350, 291, 228 | 207, 167, 121 | 223, 181, 135 |
 | its departure at 0.2 ns from the line, ps (convert) | at most 5 (plan) | -13.7 | -14.1 | -16.4 | -13.3 | -12.1 |
@@ -116,24 +120,23 @@ ss_1p08V_70C. A reference that turns on more slowly than pd's edge was not run w
 DAC.
 
 The sigma of alpha in the reach row (5.35 ps at tt and ff, 8.74 ps at the ss corners) is
-from `make element-sigma` on the schematic before the ring was drawn (300 element
-samples). These figures from make targets outside CI come from the schematic before the
-ring was drawn (edge devices at L 0.22 um, the second tail at 28.6 um, estimated wire
-loads) and were not run again on the drawn ring: dither s/alpha 0.116 to 0.147 with the
-references' mean within 0.011 LSB of level 4 and no admission case failed at any corner
-(`make blocks-all`); the random error estimate from .noise of 0.33 LSB at tt, 0.43 at
-ss_1p08V_0C and 0.55 at ss_1p08V_70C against the specification's 0.5 (`make edge-noise`);
-alpha and the model's N within 0.41% at half the step (`make half-step`); and the seeded
-transient within 0.93 to 0.98 of the edge-noise estimate (`make noise-check`). The element
-benches among them (edge_noise's chain, element_sigma, noise_check and the speed probe)
-now simulate the element's schematic without any wire, since the drawn wire exists only in
-the ring's extraction. The random error estimate misses 0.5 LSB at ss_1p08V_70C, the first
-lap's departure misses its plan budget at every corner after three recorded attempts, code
-31 reaches only 1.4 to 1.8 sigma below the target at tt and the ss corners, and the
-model's count misses the 3% limit at ss_1p08V_70C (3.06%, where the transistors' count
-fell from 91 to 90 when the DAC changed and the model's error stayed); each is on the
-pending list (see doc/failures.rst and signoff/pending). ring_hold searches its grid of
-widths from 2.6 ns at code 31, so 3.0 means that the widest width of the grid was held.
+from `make element-sigma` on the schematic before the ring was drawn (300 element samples).
+These figures from make targets outside CI come from the schematic before the ring was
+drawn (edge devices at L 0.22 um, the second tail at 28.6 um, estimated wire loads) and
+were not run again on the drawn ring: dither s/alpha 0.116 to 0.147 with the references'
+mean within 0.011 LSB of level 4 and no admission case failed at any corner (`make
+blocks-all`); the random error estimate from .noise of 0.33 LSB at tt, 0.43 at ss_1p08V_0C
+and 0.55 at ss_1p08V_70C against the specification's 0.5 (`make edge-noise`); alpha and the
+model's N within 0.41% at half the step (`make half-step`, with the lap map's end then
+flat); and the seeded transient within 0.93 to 0.98 of the edge-noise estimate (`make
+noise-check`). The element benches among them (edge_noise's chain, element_sigma,
+noise_check and the speed probe) now simulate the element's schematic without any wire,
+since the drawn wire exists only in the ring's extraction. The random error estimate misses
+0.5 LSB at ss_1p08V_70C, the first lap's departure misses its plan budget at every corner
+after three recorded attempts, and code 31 reaches only 1.4 to 1.8 sigma below the target
+at tt and the ss corners; each is on the pending list (see doc/failures.rst and
+signoff/pending). ring_hold searches its grid of widths from 2.6 ns at code 31, so 3.0
+means that the widest width of the grid was held.
 
 Two planted faults are caught in CI. The edge devices drawn and netlisted at 0.13 um
 instead of 0.25 um (tests/faults/short_edge_devices.patch, in the layout script and the
