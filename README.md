@@ -101,14 +101,14 @@ to that pulse's third lap, whose remaining laps it adds.
 | widest pulse held for a lap at code 31, drawn ring alone, ns (ring_hold of signoff/tdc_ring.toml) | at least 2.2 | 3.0 | 3.0 | 3.0 | 2.3 | 2.6 |
 | 2.6 ns pulse: loop locked, busy high (ring_hold) | | no, yes | no, yes | no, yes | yes, yes | no, yes |
 | pd release to ready, ns (wake) | at most 1000 | 638 | 804 | 796 | 603 | 555 |
-| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 684 | 867 | 938 | 850 | 690 |
+| CPU time of the 2 ns conversion, s (convert) | at most 600 (plan) | 327 | 431 | 462 | 408 | 334 |
 
 | Figure | Spec | Result |
 |---|---|---|
 | energy of one 2 ns conversion at tt, arm to the end of the slot (energy) | at most 400 pJ | 328 pJ: macro 306.2, kit-cell counter 22.3 |
 | power-down current at ff_1p32V_70C (sleep) | at most 30 nA (stretch 10) | 14.5 nA |
 | drawn ring: DRC errors in the kit's KLayout deck, LVS (signoff/tdc_ring.toml) | 0, matched | 0, 318 devices and 12 ports match |
-| drawn ring: area, wiring capacitance (signoff/tdc_ring.toml) | | 6,426 um2, 1,015 fF |
+| drawn ring: area, wiring capacitance (signoff/tdc_ring.toml) | | 6,426 um2, 957 fF |
 
 Release to ready is measured with the reference sinking its full current from pd's
 falling edge through 1 Mohm and 5 pF on the iref pin. With less pin capacitance it is
@@ -163,28 +163,23 @@ schematic's.
 | first lap's departure at 0.2 ns, ps | -12.0 / -13.8 | -13.4 / -14.1 | -17.2 / -16.4 | -12.4 / -13.2 | -11.2 / -12.1 |
 | N for 2 ns | 87 / 90 | 90 / 89 | 93 / 91 | 92 / 93 | 91 / 92 |
 
-The last CI run took 41 minutes 21 seconds of wall time and 221.6 CPU minutes on 8 cores:
-0.3 for the install and build (the drawn ring, its extraction and the finger merge
-included), 193.1 for `signoff run signoff/tdc.toml` (every bench at its corners on the
-extracted ring, and the planted circuit fault), 6.8 for `signoff run signoff/tdc_ring.toml`
-(DRC, LVS, the extraction, ring_hold_drawn at five corners and the layout fault), 20.1 for
+The last CI run took 24 minutes 30 seconds of wall time and 127.5 CPU minutes on 8 cores:
+0.2 for the install and build (the drawn ring, its extraction and the finger merge
+included), 109.2 for `signoff run signoff/tdc.toml` (every bench at its corners on the
+extracted ring, and the planted circuit fault), 4.3 for `signoff run signoff/tdc_ring.toml`
+(DRC, LVS, the extraction, ring_hold_drawn at five corners and the layout fault), 12.8 for
 `signoff run signoff/tdc_schematic.toml` (the schematic ring's trim step at five corners),
-0.7 for `make dac-spread`, 0.7 for the two speed probes and 0.0 for the tests; the four runs
-before it on the same DAC took 253.3, 264.1, 268.5 and 268.7 CPU minutes with every figure
-the same. Against the plan's budgets that is 214.6 of 120 for the benches and their fault
-(the three sign-off runs of benches, dac-spread and the probes), 6.8 of 15 for the drawn
-ring, 0.0 of 5 for the tests, 221.6 of 200 in all and 41 of 30 minutes, so ci_budget is on
-the pending list; the model, spread and logic parts are not built yet. The drawn ring's
-part, whose work did not change with the DAC, took 6.8 to 9.6 CPU minutes in these runs
-against 4.3 in the runs before it, and the 2 ns conversions 555 to 987 CPU s against 372
-to 518 for the same simulation, while the unloaded speed probe read 18.4 to 31.0 CPU s:
-under full load this machine ran 1.6 to 2.2 times slower per CPU second than in those
-runs. The work added since then is the schematic ring's trim step (20.1 to 25.5 CPU
-minutes as run) and more codes in the extracted ring's trim step, which now runs 13 to 18
-codes a corner, since the finer unit puts more codes in the window. A sampler of the
-process list every 2 s saw at most 8 ngspice processes at once, the core count. The
-longest single run is the 2 ns conversion at ss_1p08V_70C (766 CPU s in the last run and
-987 in the slowest, plan 600).
+0.6 for `make dac-spread`, 0.4 for the two speed probes and 0.0 for the tests. Against the
+plan's budgets that is 123.0 of 120 for the benches and their fault (the three sign-off
+runs of benches, dac-spread and the probes), 4.3 of 15 for the drawn ring, 0.0 of 5 for the
+tests, 127.5 of 200 in all and 24.5 of 30 minutes, so ci_budget stays on the pending list
+for the benches' part; the model, spread and logic parts are not built yet. The five runs
+before it took 221.6 to 268.7 CPU minutes for the same simulations: the drawn ring's part,
+whose work did not change, took 6.8 to 9.6 CPU minutes there against 4.3 here, and the
+unloaded speed probe read 18.4 to 31.0 CPU s against 14.6 and 13.5 here, so this machine's
+speed per CPU second varies by about two times from run to run. A sampler of the process
+list every 2 s saw at most 8 ngspice processes at once, the core count. The longest single
+run is the 2 ns conversion at ss_1p08V_70C (462 CPU s, plan 600).
 
 ## Use
 
