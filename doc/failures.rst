@@ -234,18 +234,19 @@ against 94 at tt, 95.7 against 94 at ss_1p08V_70C), against the 3% of model_agre
 The lap map's flat end missed at ss_1p08V_70C
 ---------------------------------------------
 
-After the DAC's pull-up, convert at ss_1p08V_70C counted 90 laps for 2 ns (91 before) and
-the model 92.76: 3.06% against the 3% of model_agreement. The model was about 2.8 laps high
-for 2 ns and 2.5 for 1 ns, so the excess sat in the end of the pulse's life, which both
-share. The lap map took alpha flat from the 1 ns point down to the 0.2 ns pulse's third
-lap (361 ps), but at that corner the ring's loss grows well above it: the 2 ns
-conversion's laps lose 22.06 ps on average over laps 1 to 75, and 23.3 ps at 507 ps, 26.6
-at 458, 32.9 at 399 and 43.7 at 360; the 0.2 ns pulse's own laps lose 30.8 ps at 413 ps,
-36.3 at 380 and 73.3 at 325. At ss_1p08V_0C that pulse's first lap also loses 6.7 ps more
-than the wide laps (0.72% there), and at tt and the ff corners, where it starts narrower,
-at most 0.8 ps more. The
-first cut's straight line from 1.1 ns down to the short pulse's laps (above) failed the
-other way, because the rise is not linear: it is steep within about 150 ps of where the
+After the DAC's pull-up, convert at ss_1p08V_70C counted 90 laps for 2 ns (91 before)
+and the model 92.76: 3.06% against the 3% of model_agreement. The model was about 2.8
+laps high for 2 ns and 2.5 for 1 ns, so the excess sat in the end of the pulse's life,
+which both share. The lap map took alpha flat from the 1 ns point down to the 0.2 ns
+pulse's third lap (361 ps), but at that corner the ring's loss grows well above it (lap
+widths read from the waves of convert at ss_1p08V_70C, run outside CI on the commit
+before the fix): the 2 ns conversion's laps lose 22.06 ps on average over laps 1 to 75,
+and 23.3 ps at 507 ps, 26.6 at 458, 32.9 at 399 and 43.7 at 360; the 0.2 ns pulse's own
+laps lose 30.8 ps at 413 ps, 36.3 at 380 and 73.3 at 325. At ss_1p08V_0C that pulse's
+first lap also loses 6.7 ps more than the wide laps (the model was 0.72% high there),
+and at tt and the ff corners, where it starts narrower, at most 0.8 ps more. The first
+cut's straight line from 1.1 ns down to the short pulse's laps (above) failed the other
+way, because the rise is not linear: it is steep within about 100 to 200 ps of where the
 pulse dies.
 
 The lap map now adds to the wide laps' alpha an excess that grows as exp(-(W - W1)/w0)
@@ -257,11 +258,11 @@ excess of 0.3 to 7.7 ps at the short pulse's first lap (largest at ss_1p08V_70C,
 that lap is widest, 413 ps). In CI the model's 2 ns count is 0.37 to 1.35% from the
 transistors' (0.55 / 0.55 / 1.35 / 0.37 / 0.48% at tt, ss_1p08V_0C, ss_1p08V_70C,
 ff_1p32V_0C and ff_1p32V_70C, against 0.78 / 0.72 / 3.06 / 0.44 / 0.38% flat). At
-ss_1p08V_70C the model is still 1.2 laps high: its alpha at rest (21.97 ps) is 0.4% below
-the 2 ns conversion's mean loss over laps 1 to 75, about 0.35 laps, and the end's excess
-fitted to the 0.2 ns pulse's laps falls off faster (w0 46.6 ps) than the same fit to the 2
-ns conversion's last eight laps (58.7 ps), which was run once from that conversion's
-waves, outside the bench.
+ss_1p08V_70C the model is still 1.2 laps high: its alpha at rest (21.97 ps) is 0.4%
+below the 2 ns conversion's mean loss over laps 1 to 75, about 0.35 laps, and the end's
+excess fitted to the 0.2 ns pulse's laps falls off faster (w0 46.6 ps) than the same fit
+to the 2 ns conversion's last eight laps (58.7 ps, run once on that conversion's waves
+outside CI).
 
 Dither steps that grew with the level, and a dither that cut short pulses
 -------------------------------------------------------------------------
