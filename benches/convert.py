@@ -388,14 +388,14 @@ def short_model(setup, code, widest, gain, kept=None):
     # from the short pulse's own laps.
     points = {name: lap_map.shrink_points(each.widths) for name, each in shorts.items()}
     wide = [(width, lap_map.at_rest(value, gain, shifts[name])) for name, (width, value) in points.items() if name in shifts]
-    excess = lap_map.end_excess(end.widths, wide)
-    laps = {name: lap_map.predicted_laps(shorts[name].widths, end.widths, end.laps_seen, wide, excess)
+    end_law = lap_map.end_excess(end.widths, wide)
+    laps = {name: lap_map.predicted_laps(shorts[name].widths, end.widths, end.laps_seen, wide, end_law)
             for name in ("2ns", "1ns")}
     laps["0p2ns"] = float(end.laps_seen)
     figures = {"alpha_ps": alpha * 1e12, "alpha_fit_ps": alpha_fit * 1e12, "vbias_gain_per_v": gain,
                "vbias_fit_shift_uv": shifts["2ns"] * 1e6, "loop_delay_ns": delay * 1e9,
                "t_off_ps": measure.offset(alpha, 0.2e-9, end.laps_seen) * 1e12,
-               "end_width_ps": excess.width * 1e12, "end_excess_ps": excess.excess * 1e12, "end_w0_ps": excess.w0 * 1e12}
+               "end_width_ps": end_law.width * 1e12, "end_excess_ps": end_law.excess * 1e12, "end_w0_ps": end_law.w0 * 1e12}
     for name, (width, value) in points.items():
         figures |= {f"shrink_width_ps_{name}": width * 1e12, f"shrink_ps_{name}": value * 1e12}
     figures |= {f"entry_ps_{name}": value * 1e12 for name, value in entries.items()}

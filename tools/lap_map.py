@@ -71,9 +71,10 @@ def end_excess(life_widths, points):
     in ps, so the log of a small excess carries a larger one, and each lap is weighted by its
     excess. The reference width is the widest lap's."""
     widths = np.asarray(life_widths, float)
-    if len(widths) < 3 or not np.all(np.isfinite(widths)):
-        raise MeasureError(f"the end's excess needs three finite lap widths, got {len(widths)}")
-    middle, loss = (widths[:-1] + widths[1:]) / 2, -np.diff(widths)
+    if len(widths) < 3:
+        raise MeasureError(f"the end's excess needs three lap widths, got {len(widths)}")
+    loss = lap_losses(widths)
+    middle = (widths[:-1] + widths[1:]) / 2
     over = loss - wide_alpha(middle, points)
     faster = over > 0
     if faster.sum() < 2:
@@ -93,7 +94,7 @@ def laps_between(wide, narrow, points, end=None):
     outer ones) plus the end's excess if given, which is the whole of the change below them."""
     if not wide >= narrow:
         raise MeasureError(f"width {wide:g} is narrower than {narrow:g}")
-    grid = np.linspace(narrow, wide, 4001)
+    grid = np.linspace(narrow, wide, 2001)
     alpha = wide_alpha(grid, points) + (end(grid) if end is not None else 0.0)
     return float(np.trapezoid(1.0 / alpha, grid))
 

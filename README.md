@@ -163,26 +163,26 @@ schematic's.
 | first lap's departure at 0.2 ns, ps | -12.0 / -13.8 | -13.4 / -14.1 | -17.2 / -16.4 | -12.4 / -13.2 | -11.2 / -12.1 |
 | N for 2 ns | 87 / 90 | 90 / 89 | 93 / 91 | 92 / 93 | 91 / 92 |
 
-The last CI run (at the commit "doc/failures.rst: the flat end's entry ...", with every
-figure the same as in the run that the tables come from) took 23 minutes 33 seconds of wall
-time and 124.3 CPU minutes on 8 cores: 0.2 for the install and build (the drawn ring, its
-extraction and the finger merge included), 107.1 for `signoff run signoff/tdc.toml` (every
-bench at its corners on the extracted ring, and the planted circuit fault), 4.0 for
-`signoff run signoff/tdc_ring.toml` (DRC, LVS, the extraction, ring_hold_drawn at five
-corners and the layout fault), 12.1 for `signoff run signoff/tdc_schematic.toml` (the
-schematic ring's trim step at five corners), 0.5 for `make dac-spread`, 0.4 for the two
-speed probes and 0.0 for the tests. Against the plan's budgets that is 120.1 of 120 for the
-benches and their fault (the two sign-off runs of benches, dac-spread and the probes),
-4.0 of 15 for the drawn ring, 0.0 of 5 for the tests, 124.3 of 200 in all and 23.6 of 30
-minutes, so ci_budget stays on the pending list for the benches' part; the model, spread
-and logic parts are not built yet. The run before it, at "Lap map: the end's faster shrink
-...", took 127.5 CPU minutes (123.0 for the benches), and the five before those 221.6 to
-268.7 for the same simulations: the drawn ring's part, whose work did not change, took 6.8
-to 9.6 CPU minutes there against 4.0 and 4.3 in the last two, and the unloaded speed probe
-read 18.4 to 31.0 CPU s against 12.9 to 14.6, so this machine's speed per CPU second varies
-by about two times from run to run. A sampler of the process list every 2 s saw at most 8
-ngspice processes at once, the core count. The longest single run is the 2 ns conversion at
-ss_1p08V_70C (450 CPU s in the last run, plan 600).
+The CI run at the commit "doc/failures.rst: the flat end's entry ..." (every figure the
+same as in the run that the tables come from) took 23 minutes 33 seconds of wall time and
+124.3 CPU minutes on 8 cores: 0.2 for the install and build (the drawn ring, its extraction
+and the finger merge included), 107.1 for `signoff run signoff/tdc.toml` (every bench at
+its corners on the extracted ring, and the planted circuit fault), 4.0 for `signoff run
+signoff/tdc_ring.toml` (DRC, LVS, the extraction, ring_hold_drawn at five corners and the
+layout fault), 12.1 for `signoff run signoff/tdc_schematic.toml` (the schematic ring's trim
+step at five corners), 0.5 for `make dac-spread`, 0.4 for the two speed probes and 0.0 for
+the tests. Against the plan's budgets that is 120.1 of 120 for the benches and their fault
+(the two sign-off runs of benches, dac-spread and the probes), 4.0 of 15 for the drawn
+ring, 0.0 of 5 for the tests, 124.3 of 200 in all and 23.6 of 30 minutes, so ci_budget
+stays on the pending list for the benches' part; the model, spread and logic parts are not
+built yet. The run before it, at "Lap map: the end's faster shrink ...", took 127.5 CPU
+minutes (123.0 for the benches), and the five before those 221.6 to 268.7 for the same
+simulations: the drawn ring's part, whose work did not change, took 6.8 to 9.6 CPU minutes
+there against 4.0 and 4.3 in these two, and the unloaded speed probe read 18.4 to 31.0 CPU
+s against 12.9 to 14.6, so this machine's speed per CPU second varies by about two times
+from run to run. A sampler of the process list every 2 s saw at most 8 ngspice processes at
+once, the core count. The longest single run is the 2 ns conversion at ss_1p08V_70C (450
+CPU s in that run, plan 600).
 
 ## Use
 
